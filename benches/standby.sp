@@ -1,0 +1,149 @@
+arbor-hold standby, whole macro holding all zeros and then all ones with SLEEP high
+
+.include ../spice/arbor_hold.spice
+
+.param tclk=20n
+.param tedge=200p
+.param hold_us=200
+.param wake=4
+.param ref_code=12
+* Starts of the two sleeps and of the clock trains after them
+.param sleep1={17*tclk}
+.param wake1={sleep1+hold_us*1u}
+.param sleep2={wake1+(wake+21)*tclk}
+.param wake2={sleep2+hold_us*1u}
+
+* LEAKAGE
+* The default gmin of 1e-12 S adds pA to every junction, as much as the currents measured here.
+.option gmin=1e-15
+
+* MACRO
+xdut VDD 0 CLK ADDR0 ADDR1 ADDR2 ADDR3 WE RE
++ DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
++ DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
++ REF0 REF1 REF2 REF3 REF4 CAL_BYPASS RST_N READY SLEEP arbor_hold
+vdd VDD 0 {vdd}
+vload VLOAD 0 {vdd}
+xload0 DOUT0 0 0 VLOAD VLOAD DOUT0_N sky130_fd_sc_hd__inv_1
+xload1 DOUT1 0 0 VLOAD VLOAD DOUT1_N sky130_fd_sc_hd__inv_1
+xload2 DOUT2 0 0 VLOAD VLOAD DOUT2_N sky130_fd_sc_hd__inv_1
+xload3 DOUT3 0 0 VLOAD VLOAD DOUT3_N sky130_fd_sc_hd__inv_1
+xload4 DOUT4 0 0 VLOAD VLOAD DOUT4_N sky130_fd_sc_hd__inv_1
+xload5 DOUT5 0 0 VLOAD VLOAD DOUT5_N sky130_fd_sc_hd__inv_1
+xload6 DOUT6 0 0 VLOAD VLOAD DOUT6_N sky130_fd_sc_hd__inv_1
+xload7 DOUT7 0 0 VLOAD VLOAD DOUT7_N sky130_fd_sc_hd__inv_1
+xload8 DOUT8 0 0 VLOAD VLOAD DOUT8_N sky130_fd_sc_hd__inv_1
+xload9 DOUT9 0 0 VLOAD VLOAD DOUT9_N sky130_fd_sc_hd__inv_1
+xload10 DOUT10 0 0 VLOAD VLOAD DOUT10_N sky130_fd_sc_hd__inv_1
+xload11 DOUT11 0 0 VLOAD VLOAD DOUT11_N sky130_fd_sc_hd__inv_1
+xload12 DOUT12 0 0 VLOAD VLOAD DOUT12_N sky130_fd_sc_hd__inv_1
+xload13 DOUT13 0 0 VLOAD VLOAD DOUT13_N sky130_fd_sc_hd__inv_1
+xload14 DOUT14 0 0 VLOAD VLOAD DOUT14_N sky130_fd_sc_hd__inv_1
+xload15 DOUT15 0 0 VLOAD VLOAD DOUT15_N sky130_fd_sc_hd__inv_1
+xloadr READY 0 0 VLOAD VLOAD READY_N sky130_fd_sc_hd__inv_1
+
+* SEQUENCE
+* Edges 1 to 16 write zeros into rows 0 to 15, then SLEEP holds them with the clock stopped.
+* After waking, the clock idles for wake cycles, reads rows 0, 5, 10 and 15, writes ones into
+* every row and sleeps again. The last train wakes, idles and reads the ones back.
+vclk1 CLK_S CLK_M1 pulse(0 {vdd} {tclk} {tedge} {tedge} {tclk/2-tedge} {tclk} 16)
+vclk2 CLK_M1 CLK_M2 pulse(0 {vdd} {wake1+tclk} {tedge} {tedge} {tclk/2-tedge} {tclk} {wake+20})
+vclk3 CLK_M2 0 pulse(0 {vdd} {wake2+tclk} {tedge} {tedge} {tclk/2-tedge} {tclk} {wake+5})
+rclk CLK_S CLK 200
+vsleep1 SLEEP_S SLEEP_M pulse(0 {vdd} {sleep1} {tedge} {tedge} {hold_us*1u-tedge} 1 1)
+vsleep2 SLEEP_M 0 pulse(0 {vdd} {sleep2} {tedge} {tedge} {hold_us*1u-tedge} 1 1)
+rsleep SLEEP_S SLEEP 500
+vwe1 WE_S WE_M pulse(0 {vdd} {0.5*tclk} {tedge} {tedge} {16*tclk-tedge} 1 1)
+vwe2 WE_M 0 pulse(0 {vdd} {wake1+(wake+4.5)*tclk} {tedge} {tedge} {16*tclk-tedge} 1 1)
+rwe WE_S WE 500
+vre1 RE_S RE_M pulse(0 {vdd} {wake1+(wake+0.5)*tclk} {tedge} {tedge} {4*tclk-tedge} 1 1)
+vre2 RE_M 0 pulse(0 {vdd} {wake2+(wake+0.5)*tclk} {tedge} {tedge} {4*tclk-tedge} 1 1)
+rre RE_S RE 500
+
+* ADDRESS
+* Writes count rows 0 to 15 on successive edges; reads take rows 0, 5, 10 and 15, so that bits
+* 0 and 2 go 0101 and bits 1 and 3 go 0011.
+va0w1 ADDR0_S ADDR0_M1 pulse(0 {vdd} {0+1.5*tclk} {tedge} {tedge} {1*tclk-tedge} {2*tclk} 8)
+va0r1 ADDR0_M1 ADDR0_M2 pulse(0 {vdd} {wake1+wake*tclk+1.5*tclk} {tedge} {tedge} {tclk-tedge} {2*tclk} 2)
+va0w2 ADDR0_M2 ADDR0_M3 pulse(0 {vdd} {wake1+(wake+4)*tclk+1.5*tclk} {tedge} {tedge} {1*tclk-tedge} {2*tclk} 8)
+va0r2 ADDR0_M3 0 pulse(0 {vdd} {wake2+wake*tclk+1.5*tclk} {tedge} {tedge} {tclk-tedge} {2*tclk} 2)
+ra0 ADDR0_S ADDR0 500
+va1w1 ADDR1_S ADDR1_M1 pulse(0 {vdd} {0+2.5*tclk} {tedge} {tedge} {2*tclk-tedge} {4*tclk} 4)
+va1r1 ADDR1_M1 ADDR1_M2 pulse(0 {vdd} {wake1+wake*tclk+2.5*tclk} {tedge} {tedge} {2*tclk-tedge} 1 1)
+va1w2 ADDR1_M2 ADDR1_M3 pulse(0 {vdd} {wake1+(wake+4)*tclk+2.5*tclk} {tedge} {tedge} {2*tclk-tedge} {4*tclk} 4)
+va1r2 ADDR1_M3 0 pulse(0 {vdd} {wake2+wake*tclk+2.5*tclk} {tedge} {tedge} {2*tclk-tedge} 1 1)
+ra1 ADDR1_S ADDR1 500
+va2w1 ADDR2_S ADDR2_M1 pulse(0 {vdd} {0+4.5*tclk} {tedge} {tedge} {4*tclk-tedge} {8*tclk} 2)
+va2r1 ADDR2_M1 ADDR2_M2 pulse(0 {vdd} {wake1+wake*tclk+1.5*tclk} {tedge} {tedge} {tclk-tedge} {2*tclk} 2)
+va2w2 ADDR2_M2 ADDR2_M3 pulse(0 {vdd} {wake1+(wake+4)*tclk+4.5*tclk} {tedge} {tedge} {4*tclk-tedge} {8*tclk} 2)
+va2r2 ADDR2_M3 0 pulse(0 {vdd} {wake2+wake*tclk+1.5*tclk} {tedge} {tedge} {tclk-tedge} {2*tclk} 2)
+ra2 ADDR2_S ADDR2 500
+va3w1 ADDR3_S ADDR3_M1 pulse(0 {vdd} {0+8.5*tclk} {tedge} {tedge} {8*tclk-tedge} {16*tclk} 1)
+va3r1 ADDR3_M1 ADDR3_M2 pulse(0 {vdd} {wake1+wake*tclk+2.5*tclk} {tedge} {tedge} {2*tclk-tedge} 1 1)
+va3w2 ADDR3_M2 ADDR3_M3 pulse(0 {vdd} {wake1+(wake+4)*tclk+8.5*tclk} {tedge} {tedge} {8*tclk-tedge} {16*tclk} 1)
+va3r2 ADDR3_M3 0 pulse(0 {vdd} {wake2+wake*tclk+2.5*tclk} {tedge} {tedge} {2*tclk-tedge} 1 1)
+ra3 ADDR3_S ADDR3 500
+
+* DATA
+vdin DIN_S 0 pulse(0 {vdd} {wake1+(wake+4.5)*tclk} {tedge} {tedge} {16*tclk-tedge} 1 1)
+rdin0 DIN_S DIN0 500
+rdin1 DIN_S DIN1 500
+rdin2 DIN_S DIN2 500
+rdin3 DIN_S DIN3 500
+rdin4 DIN_S DIN4 500
+rdin5 DIN_S DIN5 500
+rdin6 DIN_S DIN6 500
+rdin7 DIN_S DIN7 500
+rdin8 DIN_S DIN8 500
+rdin9 DIN_S DIN9 500
+rdin10 DIN_S DIN10 500
+rdin11 DIN_S DIN11 500
+rdin12 DIN_S DIN12 500
+rdin13 DIN_S DIN13 500
+rdin14 DIN_S DIN14 500
+rdin15 DIN_S DIN15 500
+
+* STATIC PINS
+vref0 REF0_S 0 {vdd*(floor(ref_code/1)-2*floor(ref_code/2))}
+rref0 REF0_S REF0 500
+vref1 REF1_S 0 {vdd*(floor(ref_code/2)-2*floor(ref_code/4))}
+rref1 REF1_S REF1 500
+vref2 REF2_S 0 {vdd*(floor(ref_code/4)-2*floor(ref_code/8))}
+rref2 REF2_S REF2 500
+vref3 REF3_S 0 {vdd*(floor(ref_code/8)-2*floor(ref_code/16))}
+rref3 REF3_S REF3 500
+vref4 REF4_S 0 {vdd*(floor(ref_code/16)-2*floor(ref_code/32))}
+rref4 REF4_S REF4 500
+vcal CAL_S 0 {vdd}
+rcal CAL_S CAL_BYPASS 500
+vrst RST_S 0 {vdd}
+rrst RST_S RST_N 500
+
+* The run starts from the initial conditions, with no operating point: gmin stepping through the
+* latches of the control took most of a run's time.
+* The step limit is raised so that the sleeps take few steps; clock edges are breakpoints.
+.tran {tclk/80} {wake2+(wake+5.5)*tclk} 0 0.5u uic
+.save i(vdd) v(vdd) v(clk) v(we) v(re) v(addr0) v(addr1) v(addr2) v(addr3) v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(din6) v(din7) v(din8) v(din9) v(din10) v(din11) v(din12) v(din13) v(din14) v(din15) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+
+* STANDBY CURRENT
+* Over the last 10 us of each sleep. The calibration logic's library leakage is not added
+* until that logic exists.
+.meas tran supply_zeros avg i(vdd) from={wake1-10.5u} to={wake1-0.5u}
+.meas tran supply_ones avg i(vdd) from={wake2-10.5u} to={wake2-0.5u}
+.meas tran standby_zeros_ua param='-supply_zeros*1e6'
+.meas tran standby_ones_ua param='-supply_ones*1e6'
+.meas tran standby_ua param='max(standby_zeros_ua, standby_ones_ua)'
+
+.control
+run
+
+* PINS FOR THE SCOREBOARD
+* The reads after each wake-up are checked against the writes before the sleep.
+linearize v(vdd) v(clk) v(we) v(re) v(addr0) v(addr1) v(addr2) v(addr3) v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(din6) v(din7) v(din8) v(din9) v(din10) v(din11) v(din12) v(din13) v(din14) v(din15) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+set wr_singlescale
+set wr_vecnames
+wrdata pins.txt v(vdd) v(clk) v(we) v(re) v(addr0) v(addr1) v(addr2) v(addr3) v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(din6) v(din7) v(din8) v(din9) v(din10) v(din11) v(din12) v(din13) v(din14) v(din15) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+quit
+.endc
+
+.end

@@ -1,0 +1,89 @@
+arbor-hold write, one column with its control, write decoder and write assist
+
+.include ../spice/column.spice
+.include ../spice/control.spice
+.include ../spice/row_decoder.spice
+.include ../spice/write_assist.spice
+
+.param tclk=20n
+.param tedge=200p
+
+* CIRCUIT
+* Row 5 is written 1, then 0 over the 1, then 1 over the 0. The read side rests at its hold levels.
+xctl CLK SLEEP WE RE A0 A1 A2 A3
++ D_IN 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ RA0 RA1 RA2 RA3
++ D DX0 DX1 DX2 DX3 DX4 DX5 DX6 DX7 DX8 DX9 DX10 DX11 DX12 DX13 DX14
++ WEN WWL_EN WAL_EN RWL_EN PRE_N SAE LADDER_EN VDD 0 control
+xwdec RA0 RA1 RA2 RA3 WWL_EN WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDD 0 row_decoder
+xwal WAL_EN WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ WAL0 WAL1 WAL2 WAL3 WAL4 WAL5 WAL6 WAL7 WAL8 WAL9 WAL10 WAL11 WAL12 WAL13 WAL14 WAL15 VDD 0 write_assist
+xcol WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ WAL0 WAL1 WAL2 WAL3 WAL4 WAL5 WAL6 WAL7 WAL8 WAL9 WAL10 WAL11 WAL12 WAL13 WAL14 WAL15
++ VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++ D WEN PRE_N SAE VDD Q VDD 0 column
+vdd VDD 0 {vdd}
+
+* NO ASSIST
+* A cell on the same word line with its assist line held low. Where the feedback can't trip, its
+* node stays at the 0 that M1 leaves by itself.
+xdrv_plain D WEN WBL_PLAIN VDD 0 write_driver
+xcell_plain WWL5 0 WBL_PLAIN VDD VDD VDD 0 bitcell
+cwbl_plain WBL_PLAIN 0 8f
+
+* LOADS
+xload Q 0 0 VDD VDD QOUT sky130_fd_sc_hd__buf_2
+
+* STIMULUS
+vclk CLK_S 0 pulse(0 {vdd} {tclk} {tedge} {tedge} {tclk/2-tedge} {tclk})
+rclk CLK_S CLK 200
+vwe WE_S 0 pulse(0 {vdd} {0.5*tclk} {tedge} {tedge} {3*tclk-tedge} {10*tclk} 1)
+rwe WE_S WE 500
+vdin D_S 0 pulse({vdd} 0 {1.5*tclk} {tedge} {tedge} {tclk-tedge} {10*tclk} 1)
+rdin D_S D_IN 500
+va0 A0_S 0 {vdd}
+ra0 A0_S A0 500
+va1 A1_S 0 0
+ra1 A1_S A1 500
+va2 A2_S 0 {vdd}
+ra2 A2_S A2 500
+va3 A3_S 0 0
+ra3 A3_S A3 500
+vre RE_S 0 0
+rre RE_S RE 500
+vsleep SLEEP_S 0 0
+rsleep SLEEP_S SLEEP 500
+
+* The run starts from the initial conditions, with no operating point: gmin stepping through the
+* latches of the control took most of a run's time.
+.tran {tclk/200} {5*tclk} uic
+.save v(clk) v(wwl5) v(wal5) v(xcol.xcell5.sn) v(xcol.xcell5.fp) v(xcell_plain.sn) v(vdd)
+
+.control
+run
+let supply = v(vdd)[0]
+let half = supply/2
+let tenth = supply/10
+
+* WRITTEN LEVELS
+* Each is read 10 ns after WWL falls, in the second and third cycles.
+meas tran wwl_fall0 when v(wwl5)=$&half fall=2
+meas tran wwl_fall1 when v(wwl5)=$&half fall=3
+let t0 = wwl_fall0 + 10n
+let t1 = wwl_fall1 + 10n
+meas tran write0_v find v(xcol.xcell5.sn) at=$&t0
+meas tran write0_no_assist_v find v(xcell_plain.sn) at=$&t0
+meas tran sn_one find v(xcol.xcell5.sn) at=$&t1
+let write1_drop_v = supply - sn_one
+print write1_drop_v
+
+* FEEDBACK
+* FP of the written 1 settles low once WAL falls; the time is from WAL falling to FP at 10% of VDD.
+meas tran wal_fall1 when v(wal5)=$&half fall=3
+meas tran fp_low when v(xcol.xcell5.fp)=$&tenth fall=last
+let fp_settle_ns = (fp_low - wal_fall1)*1e9
+print fp_settle_ns
+quit
+.endc
+
+.end
