@@ -139,7 +139,7 @@ rsleep SLEEP_S SLEEP 500
 
 * The run starts from the initial conditions, with no operating point: gmin stepping through the
 * latches of the control took most of a run's time.
-.tran 100p 550n uic
+.tran 200p 550n uic
 .save v(vdd) v(clk) v(sae) v(vref) v(qr) v(q0) v(q1) v(q2) v(q3) v(xrep.rbl) v(xcol0.rbl) v(xcol1.rbl) v(xcol2.rbl) v(xcol3.rbl)
 
 .control
