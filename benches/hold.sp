@@ -101,7 +101,8 @@ rwal15 WAL15_S WAL15 300
 .control
 run
 let supply = v(vdd)[0]
-let tend = time[length(time)-1]
+* A nanosecond short of the last point, which a printed time can round past
+let tend = time[length(time)-1] - 1n
 let tslope = tend - 20u
 
 * STORED 0
@@ -167,12 +168,58 @@ print hold1_drop_v
 print hold1_slope_v_per_ms
 
 * SETTLED 1
-* The worst drop grows by the steepest final fall over another millisecond; a rising node adds nothing.
-let fall = -hold1_slope_v_per_ms
-if fall < 0
-  let fall = 0
+* Each stored 1 that sits below VDD adds its final fall over another millisecond to its drop. A
+* node still above VDD after a write is settling towards it, which is no loss.
+let later = vector(8)
+let later[0] = supply - one1
+if one1 lt supply
+  if slopes[0] lt 0
+    let later[0] = supply - one1 - slopes[0]
+  end
 end
-let hold1_drop_1ms_later_v = hold1_drop_v + fall
+let later[1] = supply - one3
+if one3 lt supply
+  if slopes[1] lt 0
+    let later[1] = supply - one3 - slopes[1]
+  end
+end
+let later[2] = supply - one5
+if one5 lt supply
+  if slopes[2] lt 0
+    let later[2] = supply - one5 - slopes[2]
+  end
+end
+let later[3] = supply - one7
+if one7 lt supply
+  if slopes[3] lt 0
+    let later[3] = supply - one7 - slopes[3]
+  end
+end
+let later[4] = supply - one9
+if one9 lt supply
+  if slopes[4] lt 0
+    let later[4] = supply - one9 - slopes[4]
+  end
+end
+let later[5] = supply - one11
+if one11 lt supply
+  if slopes[5] lt 0
+    let later[5] = supply - one11 - slopes[5]
+  end
+end
+let later[6] = supply - one13
+if one13 lt supply
+  if slopes[6] lt 0
+    let later[6] = supply - one13 - slopes[6]
+  end
+end
+let later[7] = supply - one15
+if one15 lt supply
+  if slopes[7] lt 0
+    let later[7] = supply - one15 - slopes[7]
+  end
+end
+let hold1_drop_1ms_later_v = vecmax(later)
 print hold1_drop_1ms_later_v
 quit
 .endc
