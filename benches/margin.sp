@@ -145,7 +145,7 @@ rsleep SLEEP_S SLEEP 500
 .control
 let tclk = 20n
 * The pin code before calibration, as the macro bench sets it on REF
-let ref_code = 12
+let ref_code = 8
 let code = ref_code
 let lo = 0
 let hi = 32

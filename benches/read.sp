@@ -6,7 +6,7 @@ arbor-hold read access, clock to output through the control, read decoder and co
 
 .param tclk=20n
 .param tedge=200p
-.param ref_code=12
+.param ref_code=8
 
 * CIRCUIT
 * Every cell holds 1 but row 7. Unselected 1s feed the bitline from their word lines once it falls.

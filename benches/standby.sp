@@ -6,7 +6,7 @@ arbor-hold standby, whole macro holding all zeros and then all ones with SLEEP h
 .param tedge=200p
 .param hold_us=200
 .param wake=4
-.param ref_code=12
+.param ref_code=8
 * Starts of the two sleeps and of the clock trains after them
 .param sleep1={17*tclk}
 .param wake1={sleep1+hold_us*1u}

@@ -31,6 +31,60 @@ xdrv_plain D WEN WBL_PLAIN VDD 0 write_driver
 xcell_plain WWL5 0 WBL_PLAIN VDD VDD VDD 0 bitcell
 cwbl_plain WBL_PLAIN 0 8f
 
+* ROW LOAD
+* Row 5 carries 16 more cells, each written with the same data by a driver of its own, as in a
+* word write, and the row wire of the array.
+xrowdrv0 D WEN WBL_0 VDD 0 write_driver
+xrowcell0 WWL5 WAL5 WBL_0 VDD VDD VDD 0 bitcell
+cwbl_0 WBL_0 0 8f
+xrowdrv1 D WEN WBL_1 VDD 0 write_driver
+xrowcell1 WWL5 WAL5 WBL_1 VDD VDD VDD 0 bitcell
+cwbl_1 WBL_1 0 8f
+xrowdrv2 D WEN WBL_2 VDD 0 write_driver
+xrowcell2 WWL5 WAL5 WBL_2 VDD VDD VDD 0 bitcell
+cwbl_2 WBL_2 0 8f
+xrowdrv3 D WEN WBL_3 VDD 0 write_driver
+xrowcell3 WWL5 WAL5 WBL_3 VDD VDD VDD 0 bitcell
+cwbl_3 WBL_3 0 8f
+xrowdrv4 D WEN WBL_4 VDD 0 write_driver
+xrowcell4 WWL5 WAL5 WBL_4 VDD VDD VDD 0 bitcell
+cwbl_4 WBL_4 0 8f
+xrowdrv5 D WEN WBL_5 VDD 0 write_driver
+xrowcell5 WWL5 WAL5 WBL_5 VDD VDD VDD 0 bitcell
+cwbl_5 WBL_5 0 8f
+xrowdrv6 D WEN WBL_6 VDD 0 write_driver
+xrowcell6 WWL5 WAL5 WBL_6 VDD VDD VDD 0 bitcell
+cwbl_6 WBL_6 0 8f
+xrowdrv7 D WEN WBL_7 VDD 0 write_driver
+xrowcell7 WWL5 WAL5 WBL_7 VDD VDD VDD 0 bitcell
+cwbl_7 WBL_7 0 8f
+xrowdrv8 D WEN WBL_8 VDD 0 write_driver
+xrowcell8 WWL5 WAL5 WBL_8 VDD VDD VDD 0 bitcell
+cwbl_8 WBL_8 0 8f
+xrowdrv9 D WEN WBL_9 VDD 0 write_driver
+xrowcell9 WWL5 WAL5 WBL_9 VDD VDD VDD 0 bitcell
+cwbl_9 WBL_9 0 8f
+xrowdrv10 D WEN WBL_10 VDD 0 write_driver
+xrowcell10 WWL5 WAL5 WBL_10 VDD VDD VDD 0 bitcell
+cwbl_10 WBL_10 0 8f
+xrowdrv11 D WEN WBL_11 VDD 0 write_driver
+xrowcell11 WWL5 WAL5 WBL_11 VDD VDD VDD 0 bitcell
+cwbl_11 WBL_11 0 8f
+xrowdrv12 D WEN WBL_12 VDD 0 write_driver
+xrowcell12 WWL5 WAL5 WBL_12 VDD VDD VDD 0 bitcell
+cwbl_12 WBL_12 0 8f
+xrowdrv13 D WEN WBL_13 VDD 0 write_driver
+xrowcell13 WWL5 WAL5 WBL_13 VDD VDD VDD 0 bitcell
+cwbl_13 WBL_13 0 8f
+xrowdrv14 D WEN WBL_14 VDD 0 write_driver
+xrowcell14 WWL5 WAL5 WBL_14 VDD VDD VDD 0 bitcell
+cwbl_14 WBL_14 0 8f
+xrowdrv15 D WEN WBL_15 VDD 0 write_driver
+xrowcell15 WWL5 WAL5 WBL_15 VDD VDD VDD 0 bitcell
+cwbl_15 WBL_15 0 8f
+cwwl5 WWL5 0 10f
+cwal5 WAL5 0 10f
+
 * LOADS
 xload Q 0 0 VDD VDD QOUT sky130_fd_sc_hd__buf_2
 
