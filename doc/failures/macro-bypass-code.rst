@@ -1,10 +1,14 @@
-Zeros read as ones at sf_cold with the bypass code 12
-=====================================================
+Zeros read as ones in the macro at sf_cold
+==========================================
 
-The first whole sign-off run read 464 of 512 bits right at sf_cold: in six of 32 reads every
-stored 0 came out as 1. The margin bench at sf_cold put the 0 trip at code 16 and the 1 trip below
-the ladder, so code 12 on REF sat four steps under the 0 trip. The floating bitline of a 0 dips
-about 145 mV as the amplifier fires, much more than the decoupled VREF, and with 17 amplifiers on
-VREF some reads fell past the trip. We moved the code on REF to 8, three quarters of VDD, which
-lies inside the window at every corner that the margin bench has run. The kickback asymmetry
-itself stays in the amplifier, and calibration takes it out.
+The macro bench at sf_cold reads some words wrong: in each such read every bit that should be 0
+comes out as 1, which is what a column shows if it keeps the 1 of the read before (the previous
+word is the inverse) or if its bitline discharges. The read bench at the same corner reads a 0
+after a 1 correctly, so the cause lies in what the macro adds, such as 17 amplifiers on one VREF
+and one SAE. It is not fixed yet.
+
+- First whole sign-off run, code 12 on REF: 464 of 512 bits, 6 of 32 reads wrong.
+- The margin bench at sf_cold put the 0 trip at code 16, so we moved the code on REF to 8, the
+  midpoint that calibration takes there, and gave the write-assist rows kit-cell drivers. The next
+  run read 432 of 512 bits, 10 of 32 reads wrong. A lower VREF made it worse, so the amplifier's
+  threshold is not the cause.
