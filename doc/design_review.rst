@@ -1,9 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and who were
-given only the requirements and the plan. They worked concrete cases by hand and from single-device
-runs in the kit. A second reading of the plan and the specification added cases 13 to 16, none of
+Before any design work the plan was reviewed from the requirements and the plan alone, working
+concrete cases by hand and with single-device runs in the kit. A second reading of the plan and the specification added cases 13 to 16, none of
 which was simulated when it was raised. The table keeps each failing case, how much it mattered,
 the fix taken and the bench or run that shows it now.
 
