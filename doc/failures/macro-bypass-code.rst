@@ -12,3 +12,11 @@ and one SAE. It is not fixed yet.
   midpoint that calibration takes there, and gave the write-assist rows kit-cell drivers. The next
   run read 432 of 512 bits, 10 of 32 reads wrong. A lower VREF made it worse, so the amplifier's
   threshold is not the cause.
+
+A run of the macro bench to 130 ns at sf_cold (commit 1c3e80d, internal nodes saved) shows the
+read of row 1 at 100 ns. In column 1, which holds 0, RBL stood 0.43 V above VREF as SAE began to
+rise. During the decision its RBL dipped 370 mV, through the input device's gate, and the shared
+VREF dipped 110 mV, yet OUT_REF fell, so the amplifier took the VREF side and Q stayed 1. SAE, which
+drives 17 amplifiers, took about 0.6 ns to rise there. The read bench drives one amplifier and
+decides correctly at the same corner, so the amplifier under a slow, heavily loaded SAE edge is the
+next thing to look at.
