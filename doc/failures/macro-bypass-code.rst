@@ -20,3 +20,8 @@ VREF dipped 110 mV, yet OUT_REF fell, so the amplifier took the VREF side and Q 
 drives 17 amplifiers, took about 0.6 ns to rise there. The read bench drives one amplifier and
 decides correctly at the same corner, so the amplifier under a slow, heavily loaded SAE edge is the
 next thing to look at.
+
+The same 130 ns run with three buf_4 in parallel on SAE, in place of one, raised SAE in about
+0.25 ns, and the amplifier then took the RBL side and Q fell to 0. A stronger SAE driver in the
+control is therefore the likely fix. It is not in the design yet, because the whole macro bench has
+not been run with it at every corner.
