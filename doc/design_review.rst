@@ -102,8 +102,9 @@ where it only eats margin, power or CPU time.
      - blocks
      - Own rows on the sf section at 85 C at both supply ends, and a row on the drop plus the final
        fall over another millisecond.
-     - hold_one_sf_hot, hold_one_settled and hold_one_settled_sf_hot, 16 samples each. In run A of
-       the README the worst 1 there dropped 28 mV, and 64 mV with its final fall added.
+     - hold_one_sf_hot, hold_one_settled and hold_one_settled_sf_hot, 16 samples each. In the run
+       that the README's results come from, the worst 1 there dropped 28 mV, and 64 mV with its
+       final fall added.
    * - 14
      - The ready row passes when the calibration logic settles on a wrong code, since the startup
        bench prints only the cycle count.
@@ -124,5 +125,5 @@ where it only eats margin, power or CPU time.
      - blocks
      - The margin bench takes its strobe from the control's own chain. Own row on the fs section at
        -40 C and 1.62 V.
-     - read_margin_fs_cold, 16 samples. In run B of the README the case held in direction but not
-       in size: 225 mV at fs, -40 C against 253 mV at ss_cold.
+     - read_margin_fs_cold, 16 samples. In the run that the README's results come from, the case
+       held in direction but not in size: 198 mV at fs, -40 C against 253 mV at ss_cold.

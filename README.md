@@ -34,39 +34,38 @@ gives the calibration logic a 1 and a 0 to read, so that the sense reference can
 
 All figures are from the schematic (no layout is drawn yet), with junction areas and estimated
 wire loads, at the corners of the specification (tt; ss_cold ss 1.62 V -40 C; ff_hot ff 1.98 V
-85 C; sf_cold sf 1.62 V -40 C; fs_hot fs 1.98 V 85 C). Run A is the sign-off run on a clean clone
-of commit 1c3e80d, stopped once the macro bench at sf_cold had failed, so that its standby,
-100 MHz and fs margin runs did not finish. Run B is the first whole sign-off run, on commit
-5bf2b70, whose write-assist drivers and REF code were changed afterwards; the margin bench does
-not use either. Rows with mismatch took 16 fixed seeds.
+85 C; sf_cold sf 1.62 V -40 C; fs_hot fs 1.98 V 85 C). They come from the run of `.ci/run` on a
+clean clone of commit 3006946, whose circuits and benches are those described here. Rows with
+mismatch took 16 fixed seeds.
 
-| Row | Limit | Worst figure | Where | Run | Status |
-|---|---|---|---|---|---|
-| function_typical | 512 bits | 512 bits | tt | A | met |
-| function_corners | 512 bits | 432 bits | sf_cold (512 at the other four) | A | open |
-| read_access | 8 ns | 3.62 ns | ss_cold | A | met |
-| write_zero | 0.1 V | 1.1 mV | ff_hot | A | met |
-| write_one | 0.15 V | -33 mV (the 1 ends above VDD) | ss_cold | A | met |
-| hold_zero | 0.15 V | 1.8 mV | ff_hot | A | met |
-| hold_one | 0.2 V | 0.9 mV | ff_hot | A | met |
-| hold_one_sf_hot (own) | 0.2 V | 28 mV | sf, 85 C, 1.98 V | A | met |
-| hold_one_settled (own, both sets) | 0.2 V | 64 mV | sf, 85 C, 1.98 V | A | met |
-| read_margin | 100 mV | 253 mV | ss_cold | A | met |
-| read_margin_fs_cold (own) | 100 mV | 225 mV | fs, -40 C, 1.62 V | B | met |
-| read_margin_precal (reported) | none | 115 mV at code 8 | ss_cold | A | reported |
-| active_power | 500 uW | 304 uW | tt | A | met |
-| function_100mhz (stretch) | 512 bits | 512 bits | tt | B | met |
-| hold_zero_1ms, hold_one_1ms (stretch) | 0.15 V, 0.2 V | 1.1 mV, 0.6 mV | ff_hot | B | met |
-| standby_current | 2 uA | 175 uA (all ones; 25 uA all zeros) | ff_hot | B | open |
-| standby_wake_read (own) | 128 bits | 128 bits | ff_hot | B | met |
-| ready, model and logic rows | | not built | | | open |
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| function_typical | 512 bits | 512 bits | tt | met |
+| function_corners | 512 bits | 432 bits | sf_cold (512 at the other four) | open |
+| read_access | 8 ns | 3.62 ns | ss_cold | met |
+| write_zero | 0.1 V | 1.1 mV | ff_hot | met |
+| write_one | 0.15 V | -33 mV (the 1 ends above VDD) | ss_cold | met |
+| hold_zero | 0.15 V | 1.8 mV | ff_hot | met |
+| hold_one | 0.2 V | 0.9 mV | ff_hot | met |
+| hold_one_sf_hot (own) | 0.2 V | 28 mV | sf, 85 C, 1.98 V | met |
+| hold_one_settled (own) | 0.2 V | 7.8 mV | tt | met |
+| hold_one_settled_sf_hot (own) | 0.2 V | 64 mV | sf, 85 C, 1.98 V | met |
+| read_margin | 100 mV | 253 mV | ss_cold | met |
+| read_margin_fs_cold (own) | 100 mV | 198 mV | fs, -40 C, 1.62 V | met |
+| read_margin_precal (reported) | none | 115 mV at code 8 | ss_cold | reported |
+| active_power | 500 uW | 304 uW | tt | met |
+| function_100mhz (stretch) | 512 bits | 512 bits | tt | met |
+| hold_zero_1ms, hold_one_1ms (stretch) | 0.15 V, 0.2 V | 1.1 mV, 0.6 mV | ff_hot | met |
+| standby_current | 2 uA | 175 uA (all ones; 25 uA all zeros) | ff_hot | open |
+| standby_wake_read (own) | 128 bits | 128 bits | ff_hot | met |
+| ready, model and logic rows | | not built | | open |
 
-Other figures of run A: the margin at the end of the decision, before the amplifier's reset,
+Other figures of that run: the margin at the end of the decision, before the amplifier's reset,
 falls to 38 mV at ss_cold, and the 0 trip of the search lies between codes 19 and 31 there.
 The macro holds 3,489 MOSFETs, 95 res_high_po segments and one MIM capacitor, about 16% over the
-3,000 planned. In run A one macro bench run took 21 to 23 minutes at tt, ss_cold, ff_hot and
-fs_hot and 35 minutes at sf_cold, seven runs at once on 8 cores, with about 2.7 GB of resident
-memory each (read from ps during run B). Run B took 49 minutes of simulation in all.
+3,000 planned. One macro bench run took 21 to 23 minutes at tt, ss_cold, ff_hot and fs_hot and
+35 minutes at sf_cold, seven runs at once on 8 cores, with about 2.7 to 3.1 GB of resident memory
+each (read from ps). The whole run took about an hour.
 `signoff/pending` gives the reason for every open row.
 
 ## Use
