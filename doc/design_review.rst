@@ -2,8 +2,8 @@ Design review
 =============
 
 Before any design work the plan was reviewed from the requirements and the plan alone, working
-concrete cases by hand and with single-device runs in the kit. A second reading of the plan and the specification added cases 13 to 16, none of
-which was simulated when it was raised. The table keeps each failing case, how much it mattered,
+concrete cases by hand and with single-device runs in the kit. A second reading of the plan and
+the specification added cases 13 to 16, none of which was simulated when it was raised. The table keeps each failing case, how much it mattered,
 the fix taken and the bench or run that shows it now.
 
 Severity is *blocks* where the case, left alone, misses a limit of the specification, and *costs*

@@ -63,9 +63,9 @@ mismatch took 16 fixed seeds.
 Other figures of that run: the margin at the end of the decision, before the amplifier's reset,
 falls to 38 mV at ss_cold, and the 0 trip of the search lies between codes 19 and 31 there.
 The macro holds 3,489 MOSFETs, 95 res_high_po segments and one MIM capacitor, about 16% over the
-3,000 planned. One macro bench run took 21 to 23 minutes at tt, ss_cold, ff_hot and fs_hot and
-35 minutes at sf_cold, seven runs at once on 8 cores, with about 2.7 to 3.1 GB of resident memory
-each (read from ps). The whole run took about an hour.
+3,000 planned. One macro bench run took 23 to 24 minutes at tt, ss_cold, ff_hot and fs_hot and
+36 minutes at sf_cold, seven runs at once on 8 cores, with about 2.7 to 3.1 GB of resident memory
+each (read from ps during the runs). The simulations of the whole run took 48 minutes.
 `signoff/pending` gives the reason for every open row.
 
 ## Use
