@@ -14,8 +14,9 @@ arbor-hold hold, one column written with a checkerboard and left without refresh
 xcol WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + WAL0 WAL1 WAL2 WAL3 WAL4 WAL5 WAL6 WAL7 WAL8 WAL9 WAL10 WAL11 WAL12 WAL13 WAL14 WAL15
 + VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
-+ D WEN PRE_N SAE VDD Q VDD 0 column
++ D WEN PRE_N SAE VDD Q FBVDD VDD 0 column
 vdd VDD 0 {vdd}
+xfb 0 FBVDD VDD 0 feedback_supply
 xload Q 0 0 VDD VDD QOUT sky130_fd_sc_hd__buf_2
 vpre PRE_S 0 0
 rpre PRE_S PRE_N 300

@@ -13,84 +13,85 @@ xctl CLK SLEEP 0 RE A0 0 0 0
 + WEN WWL_EN WAL_EN RWL_EN PRE_N SAE LADDER_EN VDD 0 control
 xrdec RA0 RA1 RA2 RA3 RWL_EN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VDD 0 row_decoder
 vdd VDD 0 {vdd}
+xfb SLEEP FBVDD VDD 0 feedback_supply
 
 * COLUMNS
 * Row 0 holds 1 and row 1 holds 0 in the replica and four data columns, every other row 1.
 xrep VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ VDD WEN PRE_N SAE VREF QR VDD 0 column
++ VDD WEN PRE_N SAE VREF QR FBVDD VDD 0 column
 xout_qr QR 0 0 VDD VDD DOUT_QR sky130_fd_sc_hd__buf_2
 xcol0 VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ VDD WEN PRE_N SAE VREF Q0 VDD 0 column
++ VDD WEN PRE_N SAE VREF Q0 FBVDD VDD 0 column
 xout_q0 Q0 0 0 VDD VDD DOUT_Q0 sky130_fd_sc_hd__buf_2
 xcol1 VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ VDD WEN PRE_N SAE VREF Q1 VDD 0 column
++ VDD WEN PRE_N SAE VREF Q1 FBVDD VDD 0 column
 xout_q1 Q1 0 0 VDD VDD DOUT_Q1 sky130_fd_sc_hd__buf_2
 xcol2 VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ VDD WEN PRE_N SAE VREF Q2 VDD 0 column
++ VDD WEN PRE_N SAE VREF Q2 FBVDD VDD 0 column
 xout_q2 Q2 0 0 VDD VDD DOUT_Q2 sky130_fd_sc_hd__buf_2
 xcol3 VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ VDD WEN PRE_N SAE VREF Q3 VDD 0 column
++ VDD WEN PRE_N SAE VREF Q3 FBVDD VDD 0 column
 xout_q3 Q3 0 0 VDD VDD DOUT_Q3 sky130_fd_sc_hd__buf_2
 
 * OTHER COLUMNS
 * The read devices of the other twelve columns in rows 0 and 1, each pair on a bitline with
 * its precharge and the junctions and wire of the fourteen cells left out.
-xrow0_0 VDD 0 VDD RWL0 RBL_0 VDD 0 bitcell
-xrow1_0 VDD 0 VDD RWL1 RBL_0 VDD 0 bitcell
+xrow0_0 VDD 0 VDD RWL0 RBL_0 FBVDD VDD 0 bitcell
+xrow1_0 VDD 0 VDD RWL1 RBL_0 FBVDD VDD 0 bitcell
 xpre_0 PRE_N RBL_0 VDD 0 precharge
 crbl_0 RBL_0 0 15f
-xrow0_1 VDD 0 VDD RWL0 RBL_1 VDD 0 bitcell
-xrow1_1 VDD 0 VDD RWL1 RBL_1 VDD 0 bitcell
+xrow0_1 VDD 0 VDD RWL0 RBL_1 FBVDD VDD 0 bitcell
+xrow1_1 VDD 0 VDD RWL1 RBL_1 FBVDD VDD 0 bitcell
 xpre_1 PRE_N RBL_1 VDD 0 precharge
 crbl_1 RBL_1 0 15f
-xrow0_2 VDD 0 VDD RWL0 RBL_2 VDD 0 bitcell
-xrow1_2 VDD 0 VDD RWL1 RBL_2 VDD 0 bitcell
+xrow0_2 VDD 0 VDD RWL0 RBL_2 FBVDD VDD 0 bitcell
+xrow1_2 VDD 0 VDD RWL1 RBL_2 FBVDD VDD 0 bitcell
 xpre_2 PRE_N RBL_2 VDD 0 precharge
 crbl_2 RBL_2 0 15f
-xrow0_3 VDD 0 VDD RWL0 RBL_3 VDD 0 bitcell
-xrow1_3 VDD 0 VDD RWL1 RBL_3 VDD 0 bitcell
+xrow0_3 VDD 0 VDD RWL0 RBL_3 FBVDD VDD 0 bitcell
+xrow1_3 VDD 0 VDD RWL1 RBL_3 FBVDD VDD 0 bitcell
 xpre_3 PRE_N RBL_3 VDD 0 precharge
 crbl_3 RBL_3 0 15f
-xrow0_4 VDD 0 VDD RWL0 RBL_4 VDD 0 bitcell
-xrow1_4 VDD 0 VDD RWL1 RBL_4 VDD 0 bitcell
+xrow0_4 VDD 0 VDD RWL0 RBL_4 FBVDD VDD 0 bitcell
+xrow1_4 VDD 0 VDD RWL1 RBL_4 FBVDD VDD 0 bitcell
 xpre_4 PRE_N RBL_4 VDD 0 precharge
 crbl_4 RBL_4 0 15f
-xrow0_5 VDD 0 VDD RWL0 RBL_5 VDD 0 bitcell
-xrow1_5 VDD 0 VDD RWL1 RBL_5 VDD 0 bitcell
+xrow0_5 VDD 0 VDD RWL0 RBL_5 FBVDD VDD 0 bitcell
+xrow1_5 VDD 0 VDD RWL1 RBL_5 FBVDD VDD 0 bitcell
 xpre_5 PRE_N RBL_5 VDD 0 precharge
 crbl_5 RBL_5 0 15f
-xrow0_6 VDD 0 VDD RWL0 RBL_6 VDD 0 bitcell
-xrow1_6 VDD 0 VDD RWL1 RBL_6 VDD 0 bitcell
+xrow0_6 VDD 0 VDD RWL0 RBL_6 FBVDD VDD 0 bitcell
+xrow1_6 VDD 0 VDD RWL1 RBL_6 FBVDD VDD 0 bitcell
 xpre_6 PRE_N RBL_6 VDD 0 precharge
 crbl_6 RBL_6 0 15f
-xrow0_7 VDD 0 VDD RWL0 RBL_7 VDD 0 bitcell
-xrow1_7 VDD 0 VDD RWL1 RBL_7 VDD 0 bitcell
+xrow0_7 VDD 0 VDD RWL0 RBL_7 FBVDD VDD 0 bitcell
+xrow1_7 VDD 0 VDD RWL1 RBL_7 FBVDD VDD 0 bitcell
 xpre_7 PRE_N RBL_7 VDD 0 precharge
 crbl_7 RBL_7 0 15f
-xrow0_8 VDD 0 VDD RWL0 RBL_8 VDD 0 bitcell
-xrow1_8 VDD 0 VDD RWL1 RBL_8 VDD 0 bitcell
+xrow0_8 VDD 0 VDD RWL0 RBL_8 FBVDD VDD 0 bitcell
+xrow1_8 VDD 0 VDD RWL1 RBL_8 FBVDD VDD 0 bitcell
 xpre_8 PRE_N RBL_8 VDD 0 precharge
 crbl_8 RBL_8 0 15f
-xrow0_9 VDD 0 VDD RWL0 RBL_9 VDD 0 bitcell
-xrow1_9 VDD 0 VDD RWL1 RBL_9 VDD 0 bitcell
+xrow0_9 VDD 0 VDD RWL0 RBL_9 FBVDD VDD 0 bitcell
+xrow1_9 VDD 0 VDD RWL1 RBL_9 FBVDD VDD 0 bitcell
 xpre_9 PRE_N RBL_9 VDD 0 precharge
 crbl_9 RBL_9 0 15f
-xrow0_10 VDD 0 VDD RWL0 RBL_10 VDD 0 bitcell
-xrow1_10 VDD 0 VDD RWL1 RBL_10 VDD 0 bitcell
+xrow0_10 VDD 0 VDD RWL0 RBL_10 FBVDD VDD 0 bitcell
+xrow1_10 VDD 0 VDD RWL1 RBL_10 FBVDD VDD 0 bitcell
 xpre_10 PRE_N RBL_10 VDD 0 precharge
 crbl_10 RBL_10 0 15f
-xrow0_11 VDD 0 VDD RWL0 RBL_11 VDD 0 bitcell
-xrow1_11 VDD 0 VDD RWL1 RBL_11 VDD 0 bitcell
+xrow0_11 VDD 0 VDD RWL0 RBL_11 FBVDD VDD 0 bitcell
+xrow1_11 VDD 0 VDD RWL1 RBL_11 FBVDD VDD 0 bitcell
 xpre_11 PRE_N RBL_11 VDD 0 precharge
 crbl_11 RBL_11 0 15f
 

@@ -19,8 +19,9 @@ xrdec RA0 RA1 RA2 RA3 RWL_EN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 R
 xcol VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ VDD WEN PRE_N SAE VREF Q VDD 0 column
++ VDD WEN PRE_N SAE VREF Q FBVDD VDD 0 column
 vdd VDD 0 {vdd}
+xfb SLEEP FBVDD VDD 0 feedback_supply
 
 * OUTPUT
 * The macro's output buffer, loaded by a kit inverter.
@@ -29,100 +30,100 @@ xnext DOUT 0 0 VDD VDD DOUT_N sky130_fd_sc_hd__inv_1
 
 * ROW LOAD
 * Rows 3 and 7 carry 16 more cells holding 1, each on a bitline of its own with its precharge.
-xload3_0 VDD 0 VDD RWL3 RBL3_0 VDD 0 bitcell
+xload3_0 VDD 0 VDD RWL3 RBL3_0 FBVDD VDD 0 bitcell
 xpre3_0 PRE_N RBL3_0 VDD 0 precharge
 crbl3_0 RBL3_0 0 12f
-xload3_1 VDD 0 VDD RWL3 RBL3_1 VDD 0 bitcell
+xload3_1 VDD 0 VDD RWL3 RBL3_1 FBVDD VDD 0 bitcell
 xpre3_1 PRE_N RBL3_1 VDD 0 precharge
 crbl3_1 RBL3_1 0 12f
-xload3_2 VDD 0 VDD RWL3 RBL3_2 VDD 0 bitcell
+xload3_2 VDD 0 VDD RWL3 RBL3_2 FBVDD VDD 0 bitcell
 xpre3_2 PRE_N RBL3_2 VDD 0 precharge
 crbl3_2 RBL3_2 0 12f
-xload3_3 VDD 0 VDD RWL3 RBL3_3 VDD 0 bitcell
+xload3_3 VDD 0 VDD RWL3 RBL3_3 FBVDD VDD 0 bitcell
 xpre3_3 PRE_N RBL3_3 VDD 0 precharge
 crbl3_3 RBL3_3 0 12f
-xload3_4 VDD 0 VDD RWL3 RBL3_4 VDD 0 bitcell
+xload3_4 VDD 0 VDD RWL3 RBL3_4 FBVDD VDD 0 bitcell
 xpre3_4 PRE_N RBL3_4 VDD 0 precharge
 crbl3_4 RBL3_4 0 12f
-xload3_5 VDD 0 VDD RWL3 RBL3_5 VDD 0 bitcell
+xload3_5 VDD 0 VDD RWL3 RBL3_5 FBVDD VDD 0 bitcell
 xpre3_5 PRE_N RBL3_5 VDD 0 precharge
 crbl3_5 RBL3_5 0 12f
-xload3_6 VDD 0 VDD RWL3 RBL3_6 VDD 0 bitcell
+xload3_6 VDD 0 VDD RWL3 RBL3_6 FBVDD VDD 0 bitcell
 xpre3_6 PRE_N RBL3_6 VDD 0 precharge
 crbl3_6 RBL3_6 0 12f
-xload3_7 VDD 0 VDD RWL3 RBL3_7 VDD 0 bitcell
+xload3_7 VDD 0 VDD RWL3 RBL3_7 FBVDD VDD 0 bitcell
 xpre3_7 PRE_N RBL3_7 VDD 0 precharge
 crbl3_7 RBL3_7 0 12f
-xload3_8 VDD 0 VDD RWL3 RBL3_8 VDD 0 bitcell
+xload3_8 VDD 0 VDD RWL3 RBL3_8 FBVDD VDD 0 bitcell
 xpre3_8 PRE_N RBL3_8 VDD 0 precharge
 crbl3_8 RBL3_8 0 12f
-xload3_9 VDD 0 VDD RWL3 RBL3_9 VDD 0 bitcell
+xload3_9 VDD 0 VDD RWL3 RBL3_9 FBVDD VDD 0 bitcell
 xpre3_9 PRE_N RBL3_9 VDD 0 precharge
 crbl3_9 RBL3_9 0 12f
-xload3_10 VDD 0 VDD RWL3 RBL3_10 VDD 0 bitcell
+xload3_10 VDD 0 VDD RWL3 RBL3_10 FBVDD VDD 0 bitcell
 xpre3_10 PRE_N RBL3_10 VDD 0 precharge
 crbl3_10 RBL3_10 0 12f
-xload3_11 VDD 0 VDD RWL3 RBL3_11 VDD 0 bitcell
+xload3_11 VDD 0 VDD RWL3 RBL3_11 FBVDD VDD 0 bitcell
 xpre3_11 PRE_N RBL3_11 VDD 0 precharge
 crbl3_11 RBL3_11 0 12f
-xload3_12 VDD 0 VDD RWL3 RBL3_12 VDD 0 bitcell
+xload3_12 VDD 0 VDD RWL3 RBL3_12 FBVDD VDD 0 bitcell
 xpre3_12 PRE_N RBL3_12 VDD 0 precharge
 crbl3_12 RBL3_12 0 12f
-xload3_13 VDD 0 VDD RWL3 RBL3_13 VDD 0 bitcell
+xload3_13 VDD 0 VDD RWL3 RBL3_13 FBVDD VDD 0 bitcell
 xpre3_13 PRE_N RBL3_13 VDD 0 precharge
 crbl3_13 RBL3_13 0 12f
-xload3_14 VDD 0 VDD RWL3 RBL3_14 VDD 0 bitcell
+xload3_14 VDD 0 VDD RWL3 RBL3_14 FBVDD VDD 0 bitcell
 xpre3_14 PRE_N RBL3_14 VDD 0 precharge
 crbl3_14 RBL3_14 0 12f
-xload3_15 VDD 0 VDD RWL3 RBL3_15 VDD 0 bitcell
+xload3_15 VDD 0 VDD RWL3 RBL3_15 FBVDD VDD 0 bitcell
 xpre3_15 PRE_N RBL3_15 VDD 0 precharge
 crbl3_15 RBL3_15 0 12f
-xload7_0 VDD 0 VDD RWL7 RBL7_0 VDD 0 bitcell
+xload7_0 VDD 0 VDD RWL7 RBL7_0 FBVDD VDD 0 bitcell
 xpre7_0 PRE_N RBL7_0 VDD 0 precharge
 crbl7_0 RBL7_0 0 12f
-xload7_1 VDD 0 VDD RWL7 RBL7_1 VDD 0 bitcell
+xload7_1 VDD 0 VDD RWL7 RBL7_1 FBVDD VDD 0 bitcell
 xpre7_1 PRE_N RBL7_1 VDD 0 precharge
 crbl7_1 RBL7_1 0 12f
-xload7_2 VDD 0 VDD RWL7 RBL7_2 VDD 0 bitcell
+xload7_2 VDD 0 VDD RWL7 RBL7_2 FBVDD VDD 0 bitcell
 xpre7_2 PRE_N RBL7_2 VDD 0 precharge
 crbl7_2 RBL7_2 0 12f
-xload7_3 VDD 0 VDD RWL7 RBL7_3 VDD 0 bitcell
+xload7_3 VDD 0 VDD RWL7 RBL7_3 FBVDD VDD 0 bitcell
 xpre7_3 PRE_N RBL7_3 VDD 0 precharge
 crbl7_3 RBL7_3 0 12f
-xload7_4 VDD 0 VDD RWL7 RBL7_4 VDD 0 bitcell
+xload7_4 VDD 0 VDD RWL7 RBL7_4 FBVDD VDD 0 bitcell
 xpre7_4 PRE_N RBL7_4 VDD 0 precharge
 crbl7_4 RBL7_4 0 12f
-xload7_5 VDD 0 VDD RWL7 RBL7_5 VDD 0 bitcell
+xload7_5 VDD 0 VDD RWL7 RBL7_5 FBVDD VDD 0 bitcell
 xpre7_5 PRE_N RBL7_5 VDD 0 precharge
 crbl7_5 RBL7_5 0 12f
-xload7_6 VDD 0 VDD RWL7 RBL7_6 VDD 0 bitcell
+xload7_6 VDD 0 VDD RWL7 RBL7_6 FBVDD VDD 0 bitcell
 xpre7_6 PRE_N RBL7_6 VDD 0 precharge
 crbl7_6 RBL7_6 0 12f
-xload7_7 VDD 0 VDD RWL7 RBL7_7 VDD 0 bitcell
+xload7_7 VDD 0 VDD RWL7 RBL7_7 FBVDD VDD 0 bitcell
 xpre7_7 PRE_N RBL7_7 VDD 0 precharge
 crbl7_7 RBL7_7 0 12f
-xload7_8 VDD 0 VDD RWL7 RBL7_8 VDD 0 bitcell
+xload7_8 VDD 0 VDD RWL7 RBL7_8 FBVDD VDD 0 bitcell
 xpre7_8 PRE_N RBL7_8 VDD 0 precharge
 crbl7_8 RBL7_8 0 12f
-xload7_9 VDD 0 VDD RWL7 RBL7_9 VDD 0 bitcell
+xload7_9 VDD 0 VDD RWL7 RBL7_9 FBVDD VDD 0 bitcell
 xpre7_9 PRE_N RBL7_9 VDD 0 precharge
 crbl7_9 RBL7_9 0 12f
-xload7_10 VDD 0 VDD RWL7 RBL7_10 VDD 0 bitcell
+xload7_10 VDD 0 VDD RWL7 RBL7_10 FBVDD VDD 0 bitcell
 xpre7_10 PRE_N RBL7_10 VDD 0 precharge
 crbl7_10 RBL7_10 0 12f
-xload7_11 VDD 0 VDD RWL7 RBL7_11 VDD 0 bitcell
+xload7_11 VDD 0 VDD RWL7 RBL7_11 FBVDD VDD 0 bitcell
 xpre7_11 PRE_N RBL7_11 VDD 0 precharge
 crbl7_11 RBL7_11 0 12f
-xload7_12 VDD 0 VDD RWL7 RBL7_12 VDD 0 bitcell
+xload7_12 VDD 0 VDD RWL7 RBL7_12 FBVDD VDD 0 bitcell
 xpre7_12 PRE_N RBL7_12 VDD 0 precharge
 crbl7_12 RBL7_12 0 12f
-xload7_13 VDD 0 VDD RWL7 RBL7_13 VDD 0 bitcell
+xload7_13 VDD 0 VDD RWL7 RBL7_13 FBVDD VDD 0 bitcell
 xpre7_13 PRE_N RBL7_13 VDD 0 precharge
 crbl7_13 RBL7_13 0 12f
-xload7_14 VDD 0 VDD RWL7 RBL7_14 VDD 0 bitcell
+xload7_14 VDD 0 VDD RWL7 RBL7_14 FBVDD VDD 0 bitcell
 xpre7_14 PRE_N RBL7_14 VDD 0 precharge
 crbl7_14 RBL7_14 0 12f
-xload7_15 VDD 0 VDD RWL7 RBL7_15 VDD 0 bitcell
+xload7_15 VDD 0 VDD RWL7 RBL7_15 FBVDD VDD 0 bitcell
 xpre7_15 PRE_N RBL7_15 VDD 0 precharge
 crbl7_15 RBL7_15 0 12f
 

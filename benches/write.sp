@@ -21,66 +21,67 @@ xwal WAL_EN WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 
 xcol WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + WAL0 WAL1 WAL2 WAL3 WAL4 WAL5 WAL6 WAL7 WAL8 WAL9 WAL10 WAL11 WAL12 WAL13 WAL14 WAL15
 + VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
-+ D WEN PRE_N SAE VDD Q VDD 0 column
++ D WEN PRE_N SAE VDD Q FBVDD VDD 0 column
 vdd VDD 0 {vdd}
+xfb SLEEP FBVDD VDD 0 feedback_supply
 
 * NO ASSIST
 * A cell on the same word line with its assist line held low. Where the feedback can't trip, its
 * node stays at the 0 that M1 leaves by itself.
 xdrv_plain D WEN WBL_PLAIN VDD 0 write_driver
-xcell_plain WWL5 0 WBL_PLAIN VDD VDD VDD 0 bitcell
+xcell_plain WWL5 0 WBL_PLAIN VDD VDD FBVDD VDD 0 bitcell
 cwbl_plain WBL_PLAIN 0 8f
 
 * ROW LOAD
 * Row 5 carries 16 more cells, each written with the same data by a driver of its own, as in a
 * word write, and the row wire of the array.
 xrowdrv0 D WEN WBL_0 VDD 0 write_driver
-xrowcell0 WWL5 WAL5 WBL_0 VDD VDD VDD 0 bitcell
+xrowcell0 WWL5 WAL5 WBL_0 VDD VDD FBVDD VDD 0 bitcell
 cwbl_0 WBL_0 0 8f
 xrowdrv1 D WEN WBL_1 VDD 0 write_driver
-xrowcell1 WWL5 WAL5 WBL_1 VDD VDD VDD 0 bitcell
+xrowcell1 WWL5 WAL5 WBL_1 VDD VDD FBVDD VDD 0 bitcell
 cwbl_1 WBL_1 0 8f
 xrowdrv2 D WEN WBL_2 VDD 0 write_driver
-xrowcell2 WWL5 WAL5 WBL_2 VDD VDD VDD 0 bitcell
+xrowcell2 WWL5 WAL5 WBL_2 VDD VDD FBVDD VDD 0 bitcell
 cwbl_2 WBL_2 0 8f
 xrowdrv3 D WEN WBL_3 VDD 0 write_driver
-xrowcell3 WWL5 WAL5 WBL_3 VDD VDD VDD 0 bitcell
+xrowcell3 WWL5 WAL5 WBL_3 VDD VDD FBVDD VDD 0 bitcell
 cwbl_3 WBL_3 0 8f
 xrowdrv4 D WEN WBL_4 VDD 0 write_driver
-xrowcell4 WWL5 WAL5 WBL_4 VDD VDD VDD 0 bitcell
+xrowcell4 WWL5 WAL5 WBL_4 VDD VDD FBVDD VDD 0 bitcell
 cwbl_4 WBL_4 0 8f
 xrowdrv5 D WEN WBL_5 VDD 0 write_driver
-xrowcell5 WWL5 WAL5 WBL_5 VDD VDD VDD 0 bitcell
+xrowcell5 WWL5 WAL5 WBL_5 VDD VDD FBVDD VDD 0 bitcell
 cwbl_5 WBL_5 0 8f
 xrowdrv6 D WEN WBL_6 VDD 0 write_driver
-xrowcell6 WWL5 WAL5 WBL_6 VDD VDD VDD 0 bitcell
+xrowcell6 WWL5 WAL5 WBL_6 VDD VDD FBVDD VDD 0 bitcell
 cwbl_6 WBL_6 0 8f
 xrowdrv7 D WEN WBL_7 VDD 0 write_driver
-xrowcell7 WWL5 WAL5 WBL_7 VDD VDD VDD 0 bitcell
+xrowcell7 WWL5 WAL5 WBL_7 VDD VDD FBVDD VDD 0 bitcell
 cwbl_7 WBL_7 0 8f
 xrowdrv8 D WEN WBL_8 VDD 0 write_driver
-xrowcell8 WWL5 WAL5 WBL_8 VDD VDD VDD 0 bitcell
+xrowcell8 WWL5 WAL5 WBL_8 VDD VDD FBVDD VDD 0 bitcell
 cwbl_8 WBL_8 0 8f
 xrowdrv9 D WEN WBL_9 VDD 0 write_driver
-xrowcell9 WWL5 WAL5 WBL_9 VDD VDD VDD 0 bitcell
+xrowcell9 WWL5 WAL5 WBL_9 VDD VDD FBVDD VDD 0 bitcell
 cwbl_9 WBL_9 0 8f
 xrowdrv10 D WEN WBL_10 VDD 0 write_driver
-xrowcell10 WWL5 WAL5 WBL_10 VDD VDD VDD 0 bitcell
+xrowcell10 WWL5 WAL5 WBL_10 VDD VDD FBVDD VDD 0 bitcell
 cwbl_10 WBL_10 0 8f
 xrowdrv11 D WEN WBL_11 VDD 0 write_driver
-xrowcell11 WWL5 WAL5 WBL_11 VDD VDD VDD 0 bitcell
+xrowcell11 WWL5 WAL5 WBL_11 VDD VDD FBVDD VDD 0 bitcell
 cwbl_11 WBL_11 0 8f
 xrowdrv12 D WEN WBL_12 VDD 0 write_driver
-xrowcell12 WWL5 WAL5 WBL_12 VDD VDD VDD 0 bitcell
+xrowcell12 WWL5 WAL5 WBL_12 VDD VDD FBVDD VDD 0 bitcell
 cwbl_12 WBL_12 0 8f
 xrowdrv13 D WEN WBL_13 VDD 0 write_driver
-xrowcell13 WWL5 WAL5 WBL_13 VDD VDD VDD 0 bitcell
+xrowcell13 WWL5 WAL5 WBL_13 VDD VDD FBVDD VDD 0 bitcell
 cwbl_13 WBL_13 0 8f
 xrowdrv14 D WEN WBL_14 VDD 0 write_driver
-xrowcell14 WWL5 WAL5 WBL_14 VDD VDD VDD 0 bitcell
+xrowcell14 WWL5 WAL5 WBL_14 VDD VDD FBVDD VDD 0 bitcell
 cwbl_14 WBL_14 0 8f
 xrowdrv15 D WEN WBL_15 VDD 0 write_driver
-xrowcell15 WWL5 WAL5 WBL_15 VDD VDD VDD 0 bitcell
+xrowcell15 WWL5 WAL5 WBL_15 VDD VDD FBVDD VDD 0 bitcell
 cwbl_15 WBL_15 0 8f
 cwwl5 WWL5 0 10f
 cwal5 WAL5 0 10f
@@ -115,29 +116,7 @@ rsleep SLEEP_S SLEEP 500
 
 .control
 run
-let supply = v(vdd)[0]
-let half = supply/2
-let tenth = supply/10
-
-* WRITTEN LEVELS
-* Each is read 10 ns after WWL falls, in the second and third cycles.
-meas tran wwl_fall0 when v(wwl5)=$&half fall=2
-meas tran wwl_fall1 when v(wwl5)=$&half fall=3
-let t0 = wwl_fall0 + 10n
-let t1 = wwl_fall1 + 10n
-meas tran write0_v find v(xcol.xcell5.sn) at=$&t0
-meas tran write0_no_assist_v find v(xcell_plain.sn) at=$&t0
-meas tran sn_one find v(xcol.xcell5.sn) at=$&t1
-let write1_drop_v = supply - sn_one
-print write1_drop_v
-
-* FEEDBACK
-* FP of the written 1 settles low once WAL falls; the time is from WAL falling to FP at 10% of VDD.
-meas tran wal_fall1 when v(wal5)=$&half fall=3
-meas tran fp_low when v(xcol.xcell5.fp)=$&tenth fall=last
-let fp_settle_ns = (fp_low - wal_fall1)*1e9
-print fp_settle_ns
-quit
 .endc
+.include measures/write.inc
 
 .end

@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {1/0.15 out-leaks M5 at sf 85 C, but passes 52 nA into a 0 at ff_hot} 40 -60 0 0 0.2 0.2 {}
+T {two fingers keep a 1 8 sigma above M5 at sf 85 C, 3 nA into a 0 at ff_hot} 40 -60 0 0 0.2 0.2 {}
 T {L=1 gives about 0.75 V on RBL in 1 ns at ss_cold, and no more} 640 -60 0 0 0.2 0.2 {}
-T {lvt 2/0.35 puts the trip above the 0 M1 leaves at ss_cold, but leaks 0.72 uA at ff_hot} 1240 -60 0 0 0.2 0.2 {}
+T {lvt lifts FP from a 0.9 V node at ss_cold; source on FBVDD, which drops in standby} 1240 -60 0 0 0.2 0.2 {}
 T {L=2 skews the trip up yet pulls FP down within the WAL gap} 1840 -60 0 0 0.2 0.2 {}
-T {weak keeper on a light FP load, loses to M1 in a write} 2440 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1
+T {L=8 leaks 1.4 pA from a 1 at sf 85 C, still loses to M1 in a write} 2440 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.18 W=1.4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -25,7 +25,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M4 L=2 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M5 L=2 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M5 L=8 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -37,7 +37,7 @@ C {lab_pin.sym} 620 -30 0 0 {name=l5 lab=RBL}
 C {lab_pin.sym} 580 0 0 0 {name=l6 lab=SN}
 C {lab_pin.sym} 620 30 0 0 {name=l7 lab=RWL}
 C {lab_pin.sym} 620 0 0 0 {name=l8 lab=VSS}
-C {lab_pin.sym} 1220 -30 0 0 {name=l9 lab=VDD}
+C {lab_pin.sym} 1220 -30 0 0 {name=l9 lab=FBVDD}
 C {lab_pin.sym} 1180 0 0 0 {name=l10 lab=SN}
 C {lab_pin.sym} 1220 30 0 0 {name=l11 lab=FP}
 C {lab_pin.sym} 1220 0 0 0 {name=l12 lab=VDD}
@@ -54,5 +54,6 @@ C {ipin.sym} -300 200 0 0 {name=p2 lab=WAL}
 C {iopin.sym} -300 300 0 0 {name=p3 lab=WBL}
 C {ipin.sym} -300 400 0 0 {name=p4 lab=RWL}
 C {iopin.sym} -300 500 0 0 {name=p5 lab=RBL}
-C {iopin.sym} -300 600 0 0 {name=p6 lab=VDD}
-C {iopin.sym} -300 700 0 0 {name=p7 lab=VSS}
+C {iopin.sym} -300 600 0 0 {name=p8 lab=FBVDD}
+C {iopin.sym} -300 700 0 0 {name=p6 lab=VDD}
+C {iopin.sym} -300 800 0 0 {name=p7 lab=VSS}
