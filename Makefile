@@ -4,7 +4,7 @@ JOBS ?= 7
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlist test signoff macro clean
+.PHONY: all netlist test signoff macro crossings clean
 
 all: netlist
 
@@ -24,6 +24,25 @@ signoff: netlist
 
 macro: netlist
 	signoff sim signoff/arbor_hold.toml macro --corner tt
+
+# CROSSINGS
+# Each block's shortest bench at the corners of the ranges that the locked corners leave out, one
+# bench a job, since a bench's runs share a folder. Results are read from build/crossings.
+DEVICE_CROSSINGS := ff_hot_low fs_hot_low sf_hot_low sf_hot_high
+PASSIVE_CROSSINGS := ss_cold_rc_low ff_hot_rc_high
+
+crossings: crossing-write crossing-hold crossing-read crossing-margin
+
+crossing-write crossing-hold: CORNERS = $(DEVICE_CROSSINGS)
+crossing-read: CORNERS = $(DEVICE_CROSSINGS) $(PASSIVE_CROSSINGS)
+crossing-margin: CORNERS = $(PASSIVE_CROSSINGS)
+
+crossing-%: netlist
+	@mkdir -p build/crossings
+	@for corner in $(CORNERS); do \
+	    signoff sim crossings/crossings.toml $* --corner $$corner > build/crossings/$*-$$corner.log 2>&1; \
+	    echo "$* $$corner: exit $$?"; \
+	done
 
 clean:
 	rm -rf build

@@ -25,74 +25,76 @@ rsae SAE_S SAE 300
 
 * WRITES
 * Row i is written in cycle i+1 with i mod 2. Word line and assist line come from sources
-* behind 300 Ohm, about a row driver, with the pulse widths of the control at typical.
-vwen WEN_S 0 pulse(0 {vdd} {tclk+0.3n} {tedge} {tedge} 5n {tclk} 16)
+* behind 300 Ohm, about a row driver. The assist pulse (10 ns) and its gap to the word line
+* (3.7 ns) cover the control's at sf_cold, its slowest corner (9.3 ns and 1.8 ns), and the data
+* changes 5 ns before each edge, clear of the word line.
+vwen WEN_S 0 pulse(0 {vdd} {tclk+0.3n} {tedge} {tedge} 15n {tclk} 16)
 rwen WEN_S WEN 300
-vd D_S 0 pulse(0 {vdd} {1.5*tclk} {tedge} {tedge} {tclk-tedge} {2*tclk} 8)
+vd D_S 0 pulse(0 {vdd} {2*tclk-5n} {tedge} {tedge} {tclk-tedge} {2*tclk} 8)
 rd D_S D 500
-vwwl0 WWL0_S 0 pulse({vdd} 0 {1*tclk+0.5n} {tedge} {tedge} 4n 1 1)
+vwwl0 WWL0_S 0 pulse({vdd} 0 {1*tclk+0.5n} {tedge} {tedge} 14n 1 1)
 rwwl0 WWL0_S WWL0 300
-vwal0 WAL0_S 0 pulse(0 {vdd} {1*tclk+0.8n} {tedge} {tedge} 2n 1 1)
+vwal0 WAL0_S 0 pulse(0 {vdd} {1*tclk+0.8n} {tedge} {tedge} 10n 1 1)
 rwal0 WAL0_S WAL0 300
-vwwl1 WWL1_S 0 pulse({vdd} 0 {2*tclk+0.5n} {tedge} {tedge} 4n 1 1)
+vwwl1 WWL1_S 0 pulse({vdd} 0 {2*tclk+0.5n} {tedge} {tedge} 14n 1 1)
 rwwl1 WWL1_S WWL1 300
-vwal1 WAL1_S 0 pulse(0 {vdd} {2*tclk+0.8n} {tedge} {tedge} 2n 1 1)
+vwal1 WAL1_S 0 pulse(0 {vdd} {2*tclk+0.8n} {tedge} {tedge} 10n 1 1)
 rwal1 WAL1_S WAL1 300
-vwwl2 WWL2_S 0 pulse({vdd} 0 {3*tclk+0.5n} {tedge} {tedge} 4n 1 1)
+vwwl2 WWL2_S 0 pulse({vdd} 0 {3*tclk+0.5n} {tedge} {tedge} 14n 1 1)
 rwwl2 WWL2_S WWL2 300
-vwal2 WAL2_S 0 pulse(0 {vdd} {3*tclk+0.8n} {tedge} {tedge} 2n 1 1)
+vwal2 WAL2_S 0 pulse(0 {vdd} {3*tclk+0.8n} {tedge} {tedge} 10n 1 1)
 rwal2 WAL2_S WAL2 300
-vwwl3 WWL3_S 0 pulse({vdd} 0 {4*tclk+0.5n} {tedge} {tedge} 4n 1 1)
+vwwl3 WWL3_S 0 pulse({vdd} 0 {4*tclk+0.5n} {tedge} {tedge} 14n 1 1)
 rwwl3 WWL3_S WWL3 300
-vwal3 WAL3_S 0 pulse(0 {vdd} {4*tclk+0.8n} {tedge} {tedge} 2n 1 1)
+vwal3 WAL3_S 0 pulse(0 {vdd} {4*tclk+0.8n} {tedge} {tedge} 10n 1 1)
 rwal3 WAL3_S WAL3 300
-vwwl4 WWL4_S 0 pulse({vdd} 0 {5*tclk+0.5n} {tedge} {tedge} 4n 1 1)
+vwwl4 WWL4_S 0 pulse({vdd} 0 {5*tclk+0.5n} {tedge} {tedge} 14n 1 1)
 rwwl4 WWL4_S WWL4 300
-vwal4 WAL4_S 0 pulse(0 {vdd} {5*tclk+0.8n} {tedge} {tedge} 2n 1 1)
+vwal4 WAL4_S 0 pulse(0 {vdd} {5*tclk+0.8n} {tedge} {tedge} 10n 1 1)
 rwal4 WAL4_S WAL4 300
-vwwl5 WWL5_S 0 pulse({vdd} 0 {6*tclk+0.5n} {tedge} {tedge} 4n 1 1)
+vwwl5 WWL5_S 0 pulse({vdd} 0 {6*tclk+0.5n} {tedge} {tedge} 14n 1 1)
 rwwl5 WWL5_S WWL5 300
-vwal5 WAL5_S 0 pulse(0 {vdd} {6*tclk+0.8n} {tedge} {tedge} 2n 1 1)
+vwal5 WAL5_S 0 pulse(0 {vdd} {6*tclk+0.8n} {tedge} {tedge} 10n 1 1)
 rwal5 WAL5_S WAL5 300
-vwwl6 WWL6_S 0 pulse({vdd} 0 {7*tclk+0.5n} {tedge} {tedge} 4n 1 1)
+vwwl6 WWL6_S 0 pulse({vdd} 0 {7*tclk+0.5n} {tedge} {tedge} 14n 1 1)
 rwwl6 WWL6_S WWL6 300
-vwal6 WAL6_S 0 pulse(0 {vdd} {7*tclk+0.8n} {tedge} {tedge} 2n 1 1)
+vwal6 WAL6_S 0 pulse(0 {vdd} {7*tclk+0.8n} {tedge} {tedge} 10n 1 1)
 rwal6 WAL6_S WAL6 300
-vwwl7 WWL7_S 0 pulse({vdd} 0 {8*tclk+0.5n} {tedge} {tedge} 4n 1 1)
+vwwl7 WWL7_S 0 pulse({vdd} 0 {8*tclk+0.5n} {tedge} {tedge} 14n 1 1)
 rwwl7 WWL7_S WWL7 300
-vwal7 WAL7_S 0 pulse(0 {vdd} {8*tclk+0.8n} {tedge} {tedge} 2n 1 1)
+vwal7 WAL7_S 0 pulse(0 {vdd} {8*tclk+0.8n} {tedge} {tedge} 10n 1 1)
 rwal7 WAL7_S WAL7 300
-vwwl8 WWL8_S 0 pulse({vdd} 0 {9*tclk+0.5n} {tedge} {tedge} 4n 1 1)
+vwwl8 WWL8_S 0 pulse({vdd} 0 {9*tclk+0.5n} {tedge} {tedge} 14n 1 1)
 rwwl8 WWL8_S WWL8 300
-vwal8 WAL8_S 0 pulse(0 {vdd} {9*tclk+0.8n} {tedge} {tedge} 2n 1 1)
+vwal8 WAL8_S 0 pulse(0 {vdd} {9*tclk+0.8n} {tedge} {tedge} 10n 1 1)
 rwal8 WAL8_S WAL8 300
-vwwl9 WWL9_S 0 pulse({vdd} 0 {10*tclk+0.5n} {tedge} {tedge} 4n 1 1)
+vwwl9 WWL9_S 0 pulse({vdd} 0 {10*tclk+0.5n} {tedge} {tedge} 14n 1 1)
 rwwl9 WWL9_S WWL9 300
-vwal9 WAL9_S 0 pulse(0 {vdd} {10*tclk+0.8n} {tedge} {tedge} 2n 1 1)
+vwal9 WAL9_S 0 pulse(0 {vdd} {10*tclk+0.8n} {tedge} {tedge} 10n 1 1)
 rwal9 WAL9_S WAL9 300
-vwwl10 WWL10_S 0 pulse({vdd} 0 {11*tclk+0.5n} {tedge} {tedge} 4n 1 1)
+vwwl10 WWL10_S 0 pulse({vdd} 0 {11*tclk+0.5n} {tedge} {tedge} 14n 1 1)
 rwwl10 WWL10_S WWL10 300
-vwal10 WAL10_S 0 pulse(0 {vdd} {11*tclk+0.8n} {tedge} {tedge} 2n 1 1)
+vwal10 WAL10_S 0 pulse(0 {vdd} {11*tclk+0.8n} {tedge} {tedge} 10n 1 1)
 rwal10 WAL10_S WAL10 300
-vwwl11 WWL11_S 0 pulse({vdd} 0 {12*tclk+0.5n} {tedge} {tedge} 4n 1 1)
+vwwl11 WWL11_S 0 pulse({vdd} 0 {12*tclk+0.5n} {tedge} {tedge} 14n 1 1)
 rwwl11 WWL11_S WWL11 300
-vwal11 WAL11_S 0 pulse(0 {vdd} {12*tclk+0.8n} {tedge} {tedge} 2n 1 1)
+vwal11 WAL11_S 0 pulse(0 {vdd} {12*tclk+0.8n} {tedge} {tedge} 10n 1 1)
 rwal11 WAL11_S WAL11 300
-vwwl12 WWL12_S 0 pulse({vdd} 0 {13*tclk+0.5n} {tedge} {tedge} 4n 1 1)
+vwwl12 WWL12_S 0 pulse({vdd} 0 {13*tclk+0.5n} {tedge} {tedge} 14n 1 1)
 rwwl12 WWL12_S WWL12 300
-vwal12 WAL12_S 0 pulse(0 {vdd} {13*tclk+0.8n} {tedge} {tedge} 2n 1 1)
+vwal12 WAL12_S 0 pulse(0 {vdd} {13*tclk+0.8n} {tedge} {tedge} 10n 1 1)
 rwal12 WAL12_S WAL12 300
-vwwl13 WWL13_S 0 pulse({vdd} 0 {14*tclk+0.5n} {tedge} {tedge} 4n 1 1)
+vwwl13 WWL13_S 0 pulse({vdd} 0 {14*tclk+0.5n} {tedge} {tedge} 14n 1 1)
 rwwl13 WWL13_S WWL13 300
-vwal13 WAL13_S 0 pulse(0 {vdd} {14*tclk+0.8n} {tedge} {tedge} 2n 1 1)
+vwal13 WAL13_S 0 pulse(0 {vdd} {14*tclk+0.8n} {tedge} {tedge} 10n 1 1)
 rwal13 WAL13_S WAL13 300
-vwwl14 WWL14_S 0 pulse({vdd} 0 {15*tclk+0.5n} {tedge} {tedge} 4n 1 1)
+vwwl14 WWL14_S 0 pulse({vdd} 0 {15*tclk+0.5n} {tedge} {tedge} 14n 1 1)
 rwwl14 WWL14_S WWL14 300
-vwal14 WAL14_S 0 pulse(0 {vdd} {15*tclk+0.8n} {tedge} {tedge} 2n 1 1)
+vwal14 WAL14_S 0 pulse(0 {vdd} {15*tclk+0.8n} {tedge} {tedge} 10n 1 1)
 rwal14 WAL14_S WAL14 300
-vwwl15 WWL15_S 0 pulse({vdd} 0 {16*tclk+0.5n} {tedge} {tedge} 4n 1 1)
+vwwl15 WWL15_S 0 pulse({vdd} 0 {16*tclk+0.5n} {tedge} {tedge} 14n 1 1)
 rwwl15 WWL15_S WWL15 300
-vwal15 WAL15_S 0 pulse(0 {vdd} {16*tclk+0.8n} {tedge} {tedge} 2n 1 1)
+vwal15 WAL15_S 0 pulse(0 {vdd} {16*tclk+0.8n} {tedge} {tedge} 10n 1 1)
 rwal15 WAL15_S WAL15 300
 
 * The step limit is raised, or ngspice would hold every step of the hold to the write resolution.
@@ -101,128 +103,7 @@ rwal15 WAL15_S WAL15 300
 
 .control
 run
-let supply = v(vdd)[0]
-* A nanosecond short of the last point, which a printed time can round past
-let tend = time[length(time)-1] - 1n
-let tslope = tend - 20u
-
-* STORED 0
-meas tran zero0 find v(xcol.xcell0.sn) at=$&tend
-meas tran zero2 find v(xcol.xcell2.sn) at=$&tend
-meas tran zero4 find v(xcol.xcell4.sn) at=$&tend
-meas tran zero6 find v(xcol.xcell6.sn) at=$&tend
-meas tran zero8 find v(xcol.xcell8.sn) at=$&tend
-meas tran zero10 find v(xcol.xcell10.sn) at=$&tend
-meas tran zero12 find v(xcol.xcell12.sn) at=$&tend
-meas tran zero14 find v(xcol.xcell14.sn) at=$&tend
-let hold0_v = vector(8)
-let hold0_v[0] = zero0
-let hold0_v[1] = zero2
-let hold0_v[2] = zero4
-let hold0_v[3] = zero6
-let hold0_v[4] = zero8
-let hold0_v[5] = zero10
-let hold0_v[6] = zero12
-let hold0_v[7] = zero14
-let hold0_v = vecmax(hold0_v)
-print hold0_v
-
-* STORED 1
-* The drop is taken at the end; the slope over the last 20 us shows whether a 1 is still falling.
-meas tran one1 find v(xcol.xcell1.sn) at=$&tend
-meas tran early1 find v(xcol.xcell1.sn) at=$&tslope
-meas tran one3 find v(xcol.xcell3.sn) at=$&tend
-meas tran early3 find v(xcol.xcell3.sn) at=$&tslope
-meas tran one5 find v(xcol.xcell5.sn) at=$&tend
-meas tran early5 find v(xcol.xcell5.sn) at=$&tslope
-meas tran one7 find v(xcol.xcell7.sn) at=$&tend
-meas tran early7 find v(xcol.xcell7.sn) at=$&tslope
-meas tran one9 find v(xcol.xcell9.sn) at=$&tend
-meas tran early9 find v(xcol.xcell9.sn) at=$&tslope
-meas tran one11 find v(xcol.xcell11.sn) at=$&tend
-meas tran early11 find v(xcol.xcell11.sn) at=$&tslope
-meas tran one13 find v(xcol.xcell13.sn) at=$&tend
-meas tran early13 find v(xcol.xcell13.sn) at=$&tslope
-meas tran one15 find v(xcol.xcell15.sn) at=$&tend
-meas tran early15 find v(xcol.xcell15.sn) at=$&tslope
-let ones = vector(8)
-let slopes = vector(8)
-let ones[0] = one1
-let slopes[0] = (one1 - early1)/20e-3
-let ones[1] = one3
-let slopes[1] = (one3 - early3)/20e-3
-let ones[2] = one5
-let slopes[2] = (one5 - early5)/20e-3
-let ones[3] = one7
-let slopes[3] = (one7 - early7)/20e-3
-let ones[4] = one9
-let slopes[4] = (one9 - early9)/20e-3
-let ones[5] = one11
-let slopes[5] = (one11 - early11)/20e-3
-let ones[6] = one13
-let slopes[6] = (one13 - early13)/20e-3
-let ones[7] = one15
-let slopes[7] = (one15 - early15)/20e-3
-let hold1_drop_v = supply - vecmin(ones)
-let hold1_slope_v_per_ms = vecmin(slopes)
-print hold1_drop_v
-print hold1_slope_v_per_ms
-
-* SETTLED 1
-* Each stored 1 that sits below VDD adds its final fall over another millisecond to its drop. A
-* node still above VDD after a write is settling towards it, which is no loss.
-let later = vector(8)
-let later[0] = supply - one1
-if one1 lt supply
-  if slopes[0] lt 0
-    let later[0] = supply - one1 - slopes[0]
-  end
-end
-let later[1] = supply - one3
-if one3 lt supply
-  if slopes[1] lt 0
-    let later[1] = supply - one3 - slopes[1]
-  end
-end
-let later[2] = supply - one5
-if one5 lt supply
-  if slopes[2] lt 0
-    let later[2] = supply - one5 - slopes[2]
-  end
-end
-let later[3] = supply - one7
-if one7 lt supply
-  if slopes[3] lt 0
-    let later[3] = supply - one7 - slopes[3]
-  end
-end
-let later[4] = supply - one9
-if one9 lt supply
-  if slopes[4] lt 0
-    let later[4] = supply - one9 - slopes[4]
-  end
-end
-let later[5] = supply - one11
-if one11 lt supply
-  if slopes[5] lt 0
-    let later[5] = supply - one11 - slopes[5]
-  end
-end
-let later[6] = supply - one13
-if one13 lt supply
-  if slopes[6] lt 0
-    let later[6] = supply - one13 - slopes[6]
-  end
-end
-let later[7] = supply - one15
-if one15 lt supply
-  if slopes[7] lt 0
-    let later[7] = supply - one15 - slopes[7]
-  end
-end
-let hold1_drop_1ms_later_v = vecmax(later)
-print hold1_drop_1ms_later_v
-quit
 .endc
+.include measures/hold.inc
 
 .end

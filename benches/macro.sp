@@ -99,24 +99,39 @@ rrst RST_S RST_N 500
 vsleep SLEEP_S 0 0
 rsleep SLEEP_S SLEEP 500
 
+* START
+* VREF starts at its own tap, 64+ref_code of the ladder's 96 segments up from VSS, which lies
+* within 1 mV of the settled level at every corner. From the initial conditions alone it needed
+* more than 70 ns behind the selector and its capacitor.
+.ic v(xdut.vref)={vdd*(64+ref_code)/96}
+* The write rows and FBVDD start high, so that every cell starts as a clean 0. With the rows at
+* 0 V the cells' write devices charged every node to about 0.95 V, where the sensing inverters
+* conducted 3 uA each until their rows were written.
+.ic v(xdut.fbvdd)={vdd} v(xdut.wwl0)={vdd} v(xdut.wwl1)={vdd} v(xdut.wwl2)={vdd} v(xdut.wwl3)={vdd}
++ v(xdut.wwl4)={vdd} v(xdut.wwl5)={vdd} v(xdut.wwl6)={vdd} v(xdut.wwl7)={vdd} v(xdut.wwl8)={vdd}
++ v(xdut.wwl9)={vdd} v(xdut.wwl10)={vdd} v(xdut.wwl11)={vdd} v(xdut.wwl12)={vdd} v(xdut.wwl13)={vdd}
++ v(xdut.wwl14)={vdd} v(xdut.wwl15)={vdd}
+
 * The run starts from the initial conditions, with no operating point: gmin stepping through the
 * latches of the control took most of a run's time.
 .tran {tclk/80} {67*tclk} uic
-
-* ACTIVE POWER
-* From the first write to the end of the last read, 64 cycles.
-.meas tran supply_a avg i(vdd) from={2*tclk} to={66*tclk}
-.meas tran active_uw param='-supply_a*vdd*1e6'
+.save i(vdd) v(vdd) v(clk) v(we) v(re) v(addr0) v(addr1) v(addr2) v(addr3)
++ v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(din6) v(din7) v(din8) v(din9) v(din10) v(din11) v(din12) v(din13) v(din14) v(din15)
++ v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
++ v(xdut.vref)
 
 .control
 run
+.endc
 
+.include measures/macro.inc
+
+.control
 * PINS FOR THE SCOREBOARD
 linearize v(vdd) v(clk) v(we) v(re) v(addr0) v(addr1) v(addr2) v(addr3) v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(din6) v(din7) v(din8) v(din9) v(din10) v(din11) v(din12) v(din13) v(din14) v(din15) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 set wr_singlescale
 set wr_vecnames
 wrdata pins.txt v(vdd) v(clk) v(we) v(re) v(addr0) v(addr1) v(addr2) v(addr3) v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(din6) v(din7) v(din8) v(din9) v(din10) v(din11) v(din12) v(din13) v(din14) v(din15) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-quit
 .endc
 
 .end

@@ -9,7 +9,10 @@ arbor-hold write, one column with its control, write decoder and write assist
 .param tedge=200p
 
 * CIRCUIT
-* Row 5 is written 1, then 0 over the 1, then 1 over the 0. The read side rests at its hold levels.
+* The run starts in standby with row 5 holding 1 and FBVDD at its standby level. SLEEP falls at
+* 15 ns, and the first access, on the first edge at least 80 ns later (100 ns), writes 0 into the
+* row. Row 5 is then written 1, 0 over the 1, and 1 over the 0. The read side rests at its hold
+* levels.
 xctl CLK SLEEP WE RE A0 A1 A2 A3
 + D_IN 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + RA0 RA1 RA2 RA3
@@ -92,9 +95,12 @@ xload Q 0 0 VDD VDD QOUT sky130_fd_sc_hd__buf_2
 * STIMULUS
 vclk CLK_S 0 pulse(0 {vdd} {tclk} {tedge} {tedge} {tclk/2-tedge} {tclk})
 rclk CLK_S CLK 200
-vwe WE_S 0 pulse(0 {vdd} {0.5*tclk} {tedge} {tedge} {3*tclk-tedge} {10*tclk} 1)
+vsleep SLEEP_S 0 pwl(0 {vdd} 15n {vdd} {15n+tedge} 0)
+rsleep SLEEP_S SLEEP 500
+vwe WE_S 0 pwl(0 0 {4.5*tclk} 0 {4.5*tclk+tedge} {vdd} {8.5*tclk} {vdd} {8.5*tclk+tedge} 0)
 rwe WE_S WE 500
-vdin D_S 0 pulse({vdd} 0 {1.5*tclk} {tedge} {tedge} {tclk-tedge} {10*tclk} 1)
+vdin D_S 0 pwl(0 0 {5.5*tclk} 0 {5.5*tclk+tedge} {vdd} {6.5*tclk} {vdd} {6.5*tclk+tedge} 0
++ {7.5*tclk} 0 {7.5*tclk+tedge} {vdd})
 rdin D_S D_IN 500
 va0 A0_S 0 {vdd}
 ra0 A0_S A0 500
@@ -106,13 +112,43 @@ va3 A3_S 0 0
 ra3 A3_S A3 500
 vre RE_S 0 0
 rre RE_S RE 500
-vsleep SLEEP_S 0 0
-rsleep SLEEP_S SLEEP 500
+
+* STANDBY START
+* FBVDD starts at the lowest standby level the feedback supply reaches with the whole array on
+* it, from a DC check at each corner: 1.8 V less 0.49 V at tt, 1.98 V less 0.58 V (fs_hot, against
+* 0.53 V at ff_hot) and 1.62 V less 0.67 V (sf_cold, against 0.64 V at ss_cold). The cold level rests
+* on leakage below gmin's own current, so it is a floor rather than a level a sleep would reach.
+.param fbvdd_sleep={vdd < 1.7 ? vdd-0.67 : vdd < 1.9 ? vdd-0.49 : vdd-0.58}
+.ic v(sleep)={vdd} v(fbvdd)={fbvdd_sleep}
+.ic v(wwl0)={vdd} v(wwl1)={vdd} v(wwl2)={vdd} v(wwl3)={vdd} v(wwl4)={vdd} v(wwl5)={vdd}
++ v(wwl6)={vdd} v(wwl7)={vdd} v(wwl8)={vdd} v(wwl9)={vdd} v(wwl10)={vdd} v(wwl11)={vdd}
++ v(wwl12)={vdd} v(wwl13)={vdd} v(wwl14)={vdd} v(wwl15)={vdd}
+.ic v(xcol.wbl)={vdd} v(wbl_plain)={vdd} v(wbl_0)={vdd} v(wbl_1)={vdd} v(wbl_2)={vdd} v(wbl_3)={vdd}
++ v(wbl_4)={vdd} v(wbl_5)={vdd} v(wbl_6)={vdd} v(wbl_7)={vdd} v(wbl_8)={vdd} v(wbl_9)={vdd}
++ v(wbl_10)={vdd} v(wbl_11)={vdd} v(wbl_12)={vdd} v(wbl_13)={vdd} v(wbl_14)={vdd} v(wbl_15)={vdd}
+
+* Row 5 holds 1
+.ic v(xcol.xcell5.sn)={vdd} v(xcol.xcell5.fp)=0 v(xcell_plain.sn)={vdd} v(xcell_plain.fp)=0
++ v(xrowcell0.sn)={vdd} v(xrowcell0.fp)=0 v(xrowcell1.sn)={vdd} v(xrowcell1.fp)=0
++ v(xrowcell2.sn)={vdd} v(xrowcell2.fp)=0 v(xrowcell3.sn)={vdd} v(xrowcell3.fp)=0
++ v(xrowcell4.sn)={vdd} v(xrowcell4.fp)=0 v(xrowcell5.sn)={vdd} v(xrowcell5.fp)=0
++ v(xrowcell6.sn)={vdd} v(xrowcell6.fp)=0 v(xrowcell7.sn)={vdd} v(xrowcell7.fp)=0
++ v(xrowcell8.sn)={vdd} v(xrowcell8.fp)=0 v(xrowcell9.sn)={vdd} v(xrowcell9.fp)=0
++ v(xrowcell10.sn)={vdd} v(xrowcell10.fp)=0 v(xrowcell11.sn)={vdd} v(xrowcell11.fp)=0
++ v(xrowcell12.sn)={vdd} v(xrowcell12.fp)=0 v(xrowcell13.sn)={vdd} v(xrowcell13.fp)=0
++ v(xrowcell14.sn)={vdd} v(xrowcell14.fp)=0 v(xrowcell15.sn)={vdd} v(xrowcell15.fp)=0
+
+* The other rows of the column hold 0, their FP at FBVDD
+.ic v(xcol.xcell0.fp)={fbvdd_sleep} v(xcol.xcell1.fp)={fbvdd_sleep} v(xcol.xcell2.fp)={fbvdd_sleep}
++ v(xcol.xcell3.fp)={fbvdd_sleep} v(xcol.xcell4.fp)={fbvdd_sleep} v(xcol.xcell6.fp)={fbvdd_sleep}
++ v(xcol.xcell7.fp)={fbvdd_sleep} v(xcol.xcell8.fp)={fbvdd_sleep} v(xcol.xcell9.fp)={fbvdd_sleep}
++ v(xcol.xcell10.fp)={fbvdd_sleep} v(xcol.xcell11.fp)={fbvdd_sleep} v(xcol.xcell12.fp)={fbvdd_sleep}
++ v(xcol.xcell13.fp)={fbvdd_sleep} v(xcol.xcell14.fp)={fbvdd_sleep} v(xcol.xcell15.fp)={fbvdd_sleep}
 
 * The run starts from the initial conditions, with no operating point: gmin stepping through the
 * latches of the control took most of a run's time.
-.tran {tclk/200} {5*tclk} uic
-.save v(clk) v(wwl5) v(wal5) v(xcol.xcell5.sn) v(xcol.xcell5.fp) v(xcell_plain.sn) v(vdd)
+.tran {tclk/200} {9.5*tclk} uic
+.save v(clk) v(sleep) v(wwl5) v(wal5) v(xcol.xcell5.sn) v(xcol.xcell5.fp) v(xcell_plain.sn) v(fbvdd) v(vdd)
 
 .control
 run

@@ -4,31 +4,34 @@
 * SLEEP only changes while CLK is low, so a plain AND gives a clean gated clock
 xawake SLEEP VSS VSS VDD VDD awake sky130_fd_sc_hd__inv_1
 xladder SLEEP VSS VSS VDD VDD LADDER_EN sky130_fd_sc_hd__inv_2
-* The six registers that start an access get a lightly loaded gate of their own
+* The access flip-flops and the address latches get a lightly loaded gate of their own
 xaccess_clock_gate CLK awake VSS VSS VDD VDD access_clock sky130_fd_sc_hd__and2_2
-xdata_clock_gate CLK awake VSS VSS VDD VDD data_clock sky130_fd_sc_hd__and2_2 $ 16 register clocks
+xdata_clock_gate CLK awake VSS VSS VDD VDD data_clock sky130_fd_sc_hd__and2_2 $ 16 latch gates
 
 * ADDRESS AND DATA REGISTERS
-xaddress0 access_clock A0 VSS VSS VDD VDD RA0 sky130_fd_sc_hd__dfxtp_1
-xaddress1 access_clock A1 VSS VSS VDD VDD RA1 sky130_fd_sc_hd__dfxtp_1
-xaddress2 access_clock A2 VSS VSS VDD VDD RA2 sky130_fd_sc_hd__dfxtp_1
-xaddress3 access_clock A3 VSS VSS VDD VDD RA3 sky130_fd_sc_hd__dfxtp_1
-xdata0 data_clock DIN0 VSS VSS VDD VDD D0 sky130_fd_sc_hd__dfxtp_1
-xdata1 data_clock DIN1 VSS VSS VDD VDD D1 sky130_fd_sc_hd__dfxtp_1
-xdata2 data_clock DIN2 VSS VSS VDD VDD D2 sky130_fd_sc_hd__dfxtp_1
-xdata3 data_clock DIN3 VSS VSS VDD VDD D3 sky130_fd_sc_hd__dfxtp_1
-xdata4 data_clock DIN4 VSS VSS VDD VDD D4 sky130_fd_sc_hd__dfxtp_1
-xdata5 data_clock DIN5 VSS VSS VDD VDD D5 sky130_fd_sc_hd__dfxtp_1
-xdata6 data_clock DIN6 VSS VSS VDD VDD D6 sky130_fd_sc_hd__dfxtp_1
-xdata7 data_clock DIN7 VSS VSS VDD VDD D7 sky130_fd_sc_hd__dfxtp_1
-xdata8 data_clock DIN8 VSS VSS VDD VDD D8 sky130_fd_sc_hd__dfxtp_1
-xdata9 data_clock DIN9 VSS VSS VDD VDD D9 sky130_fd_sc_hd__dfxtp_1
-xdata10 data_clock DIN10 VSS VSS VDD VDD D10 sky130_fd_sc_hd__dfxtp_1
-xdata11 data_clock DIN11 VSS VSS VDD VDD D11 sky130_fd_sc_hd__dfxtp_1
-xdata12 data_clock DIN12 VSS VSS VDD VDD D12 sky130_fd_sc_hd__dfxtp_1
-xdata13 data_clock DIN13 VSS VSS VDD VDD D13 sky130_fd_sc_hd__dfxtp_1
-xdata14 data_clock DIN14 VSS VSS VDD VDD D14 sky130_fd_sc_hd__dfxtp_1
-xdata15 data_clock DIN15 VSS VSS VDD VDD D15 sky130_fd_sc_hd__dfxtp_1
+* Latches, open while CLK is low and shut while it is high. The rows and the write data are used
+* only until the access ends, and every access ends before CLK falls, so they do the work of
+* flip-flops, and the address is settled before the edge.
+xaddress0 A0 access_clock VSS VSS VDD VDD RA0 sky130_fd_sc_hd__dlxtn_1
+xaddress1 A1 access_clock VSS VSS VDD VDD RA1 sky130_fd_sc_hd__dlxtn_1
+xaddress2 A2 access_clock VSS VSS VDD VDD RA2 sky130_fd_sc_hd__dlxtn_1
+xaddress3 A3 access_clock VSS VSS VDD VDD RA3 sky130_fd_sc_hd__dlxtn_1
+xdata0 DIN0 data_clock VSS VSS VDD VDD D0 sky130_fd_sc_hd__dlxtn_1
+xdata1 DIN1 data_clock VSS VSS VDD VDD D1 sky130_fd_sc_hd__dlxtn_1
+xdata2 DIN2 data_clock VSS VSS VDD VDD D2 sky130_fd_sc_hd__dlxtn_1
+xdata3 DIN3 data_clock VSS VSS VDD VDD D3 sky130_fd_sc_hd__dlxtn_1
+xdata4 DIN4 data_clock VSS VSS VDD VDD D4 sky130_fd_sc_hd__dlxtn_1
+xdata5 DIN5 data_clock VSS VSS VDD VDD D5 sky130_fd_sc_hd__dlxtn_1
+xdata6 DIN6 data_clock VSS VSS VDD VDD D6 sky130_fd_sc_hd__dlxtn_1
+xdata7 DIN7 data_clock VSS VSS VDD VDD D7 sky130_fd_sc_hd__dlxtn_1
+xdata8 DIN8 data_clock VSS VSS VDD VDD D8 sky130_fd_sc_hd__dlxtn_1
+xdata9 DIN9 data_clock VSS VSS VDD VDD D9 sky130_fd_sc_hd__dlxtn_1
+xdata10 DIN10 data_clock VSS VSS VDD VDD D10 sky130_fd_sc_hd__dlxtn_1
+xdata11 DIN11 data_clock VSS VSS VDD VDD D11 sky130_fd_sc_hd__dlxtn_1
+xdata12 DIN12 data_clock VSS VSS VDD VDD D12 sky130_fd_sc_hd__dlxtn_1
+xdata13 DIN13 data_clock VSS VSS VDD VDD D13 sky130_fd_sc_hd__dlxtn_1
+xdata14 DIN14 data_clock VSS VSS VDD VDD D14 sky130_fd_sc_hd__dlxtn_1
+xdata15 DIN15 data_clock VSS VSS VDD VDD D15 sky130_fd_sc_hd__dlxtn_1
 
 * ACCESS REGISTERS
 * Each one is cleared at the end of its own pulse chain, and SLEEP holds both cleared
@@ -38,29 +41,37 @@ xwrite_reset write_done SLEEP VSS VSS VDD VDD write_reset_n sky130_fd_sc_hd__nor
 xread_reset sae_stop SLEEP VSS VSS VDD VDD read_reset_n sky130_fd_sc_hd__nor2_1
 
 * WRITE PULSE CHAIN
-* Stage counts hold the WAL_EN margins at ff_hot and ss_cold, where a dlygate4sd3_1
-* takes about 0.27 ns, and end the write within 5 ns at ss_cold
 xwrite_delay1 write_active VSS VSS VDD VDD write_delay1 sky130_fd_sc_hd__dlygate4sd3_1 $ 0.3 ns from WWL_EN to WAL_EN
 xwrite_delay2 write_delay1 VSS VSS VDD VDD wal_start sky130_fd_sc_hd__clkdlybuf4s15_1 $ short trim stage
-xassist_delay1 wal_start VSS VSS VDD VDD assist_delay1 sky130_fd_sc_hd__dlygate4sd3_1 $ WAL_EN high at least 1.5 ns
-xassist_delay2 assist_delay1 VSS VSS VDD VDD assist_delay2 sky130_fd_sc_hd__dlygate4sd3_1
-xassist_delay3 assist_delay2 VSS VSS VDD VDD assist_delay3 sky130_fd_sc_hd__dlygate4sd3_1
-xassist_delay4 assist_delay3 VSS VSS VDD VDD assist_delay4 sky130_fd_sc_hd__dlygate4sd3_1
-xassist_delay5 assist_delay4 VSS VSS VDD VDD assist_delay5 sky130_fd_sc_hd__dlygate4sd3_1
-xassist_delay6 assist_delay5 VSS VSS VDD VDD wal_stop sky130_fd_sc_hd__dlygate4sd3_1
-* The chain is cut with write_active here, so that after the write it drains from
-* three places at once and is idle again well inside a 10 ns cycle
+
+* WAL_EN ends when a copy of the cell's inverter, written 0 from wal_start, has lifted its FP
+* against ten times the gate of M5. A cell's FP rises within 0.5 ns at tt but takes about 3 ns at
+* ss_cold and 4 ns at sf_cold, which no chain of kit cells follows. The copy idles holding 1 with
+* its FP held low, so it draws no current in standby.
+xreplica_bitline wal_start VSS VSS VDD VDD replica_bitline sky130_fd_sc_hd__inv_1
+XMR1 replica_sn VSS replica_bitline VDD sky130_fd_pr__pfet_01v8 L=0.18 W=1.4 nf=2 ad=0.203 as=0.406 pd=1.98 ps=3.96 $ as M1
+XMR3 replica_fp replica_sn VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ as M3
+XMR4 replica_fp replica_sn wal_start VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as M4
+XMR5 replica_sn replica_fp VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as M5
+XMRL VSS replica_fp VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=2.1 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ pulse at least twice FP's rise at ss_cold and sf_cold
+XMRR replica_fp replica_bitline VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clears the copy within 2 ns after a write
+xreplica_sense replica_fp VSS VSS VDD VDD wal_stop sky130_fd_sc_hd__buf_1
+
+* WWL_EN ends once an M4 has pulled six gates of M5 down from VDD, which follows FP's fall across
+* corners, where dlygate4sd3_1 is fastest at ss_cold and slowest at sf_cold. The chain is cut with
+* write_active here, so that after the write it drains from three places at once and is idle again
+* well inside a 10 ns cycle.
 xwal_stop_gate wal_stop write_active VSS VSS VDD VDD wal_stop_gated sky130_fd_sc_hd__and2_1
-xrelease_delay1 wal_stop_gated VSS VSS VDD VDD release_delay1 sky130_fd_sc_hd__dlygate4sd3_1 $ WAL_EN falls 1.0 ns before WWL_EN
-xrelease_delay2 release_delay1 VSS VSS VDD VDD release_delay2 sky130_fd_sc_hd__dlygate4sd3_1
-xrelease_delay3 release_delay2 VSS VSS VDD VDD release_delay3 sky130_fd_sc_hd__dlygate4sd3_1
-xrelease_delay4 release_delay3 VSS VSS VDD VDD wwl_stop sky130_fd_sc_hd__dlygate4sd3_1
+XMG1 release wal_stop_gated VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ recharges between writes
+XMG4 release wal_stop_gated VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as M4
+XMGL VSS release VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ gap at least twice FP's fall at ss_cold and sf_cold
+xrelease_sense release VSS VSS VDD VDD wwl_stop sky130_fd_sc_hd__inv_1
 xenable_delay1 wwl_stop VSS VSS VDD VDD write_done sky130_fd_sc_hd__dlygate4sd3_1 $ WEN outlasts WWL_EN by 0.3 ns
 
 * WRITE OUTPUTS
 xwen write_active VSS VSS VDD VDD WEN sky130_fd_sc_hd__buf_4 $ 17 write drivers and 50 fF
 xwwl_enable wwl_stop write_active VSS VSS VDD VDD WWL_EN sky130_fd_sc_hd__and2b_1
-xwal_enable wal_stop wal_start VSS VSS VDD VDD WAL_EN sky130_fd_sc_hd__and2b_2 $ 16 NOR inputs and 30 fF
+xwal_enable wal_stop wal_start VSS VSS VDD VDD WAL_EN sky130_fd_sc_hd__and2b_2 $ the row drivers' inverter and 30 fF
 
 * READ PULSE CHAIN
 * The strobe delay is the length of the strobe chain alone (3 stages, 1.1 ns at tt).

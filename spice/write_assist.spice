@@ -2,43 +2,89 @@
 + WAL0 WAL1 WAL2 WAL3 WAL4 WAL5 WAL6 WAL7 WAL8 WAL9 WAL10 WAL11 WAL12 WAL13 WAL14 WAL15 VDD VSS
 
 * ENABLE
-xinv WAL_EN VSS VSS VDD VDD WAL_ENB sky130_fd_sc_hd__inv_2 $ 16 OR inputs and 30 um of wire
+xinv WAL_EN VSS VSS VDD VDD WAL_ENB sky130_fd_sc_hd__inv_4 $ 16 rows of 11 um of gate and 30 um of wire
 
 * ROW GATES
-* WAL of a row is high only while its WWL is low and the assist pulse is on. The line charges
-* FP of every cell in the row that holds 1 through its M4, about 140 fF in all, which a NOR's
-* series pfets at sf_cold could not do within the pulse. The kit's inverter keeps its hvt pfets,
-* which leak little while WAL rests low.
-xgate0 WWL0 WAL_ENB VSS VSS VDD VDD WAL_N0 sky130_fd_sc_hd__or2_1
-xdriver0 WAL_N0 VSS VSS VDD VDD WAL0 sky130_fd_sc_hd__inv_4
-xgate1 WWL1 WAL_ENB VSS VSS VDD VDD WAL_N1 sky130_fd_sc_hd__or2_1
-xdriver1 WAL_N1 VSS VSS VDD VDD WAL1 sky130_fd_sc_hd__inv_4
-xgate2 WWL2 WAL_ENB VSS VSS VDD VDD WAL_N2 sky130_fd_sc_hd__or2_1
-xdriver2 WAL_N2 VSS VSS VDD VDD WAL2 sky130_fd_sc_hd__inv_4
-xgate3 WWL3 WAL_ENB VSS VSS VDD VDD WAL_N3 sky130_fd_sc_hd__or2_1
-xdriver3 WAL_N3 VSS VSS VDD VDD WAL3 sky130_fd_sc_hd__inv_4
-xgate4 WWL4 WAL_ENB VSS VSS VDD VDD WAL_N4 sky130_fd_sc_hd__or2_1
-xdriver4 WAL_N4 VSS VSS VDD VDD WAL4 sky130_fd_sc_hd__inv_4
-xgate5 WWL5 WAL_ENB VSS VSS VDD VDD WAL_N5 sky130_fd_sc_hd__or2_1
-xdriver5 WAL_N5 VSS VSS VDD VDD WAL5 sky130_fd_sc_hd__inv_4
-xgate6 WWL6 WAL_ENB VSS VSS VDD VDD WAL_N6 sky130_fd_sc_hd__or2_1
-xdriver6 WAL_N6 VSS VSS VDD VDD WAL6 sky130_fd_sc_hd__inv_4
-xgate7 WWL7 WAL_ENB VSS VSS VDD VDD WAL_N7 sky130_fd_sc_hd__or2_1
-xdriver7 WAL_N7 VSS VSS VDD VDD WAL7 sky130_fd_sc_hd__inv_4
-xgate8 WWL8 WAL_ENB VSS VSS VDD VDD WAL_N8 sky130_fd_sc_hd__or2_1
-xdriver8 WAL_N8 VSS VSS VDD VDD WAL8 sky130_fd_sc_hd__inv_4
-xgate9 WWL9 WAL_ENB VSS VSS VDD VDD WAL_N9 sky130_fd_sc_hd__or2_1
-xdriver9 WAL_N9 VSS VSS VDD VDD WAL9 sky130_fd_sc_hd__inv_4
-xgate10 WWL10 WAL_ENB VSS VSS VDD VDD WAL_N10 sky130_fd_sc_hd__or2_1
-xdriver10 WAL_N10 VSS VSS VDD VDD WAL10 sky130_fd_sc_hd__inv_4
-xgate11 WWL11 WAL_ENB VSS VSS VDD VDD WAL_N11 sky130_fd_sc_hd__or2_1
-xdriver11 WAL_N11 VSS VSS VDD VDD WAL11 sky130_fd_sc_hd__inv_4
-xgate12 WWL12 WAL_ENB VSS VSS VDD VDD WAL_N12 sky130_fd_sc_hd__or2_1
-xdriver12 WAL_N12 VSS VSS VDD VDD WAL12 sky130_fd_sc_hd__inv_4
-xgate13 WWL13 WAL_ENB VSS VSS VDD VDD WAL_N13 sky130_fd_sc_hd__or2_1
-xdriver13 WAL_N13 VSS VSS VDD VDD WAL13 sky130_fd_sc_hd__inv_4
-xgate14 WWL14 WAL_ENB VSS VSS VDD VDD WAL_N14 sky130_fd_sc_hd__or2_1
-xdriver14 WAL_N14 VSS VSS VDD VDD WAL14 sky130_fd_sc_hd__inv_4
-xgate15 WWL15 WAL_ENB VSS VSS VDD VDD WAL_N15 sky130_fd_sc_hd__or2_1
-xdriver15 WAL_N15 VSS VSS VDD VDD WAL15 sky130_fd_sc_hd__inv_4
+* WAL of a row is the NOR of its WWL and WAL_ENB, so it is high only while WWL is low and the
+* assist pulse is on. WWL sits on the pfet next to the output because it arrives last. The hvt
+* pfets of the series pair leak about 10 pA a row at ff_hot while WAL rests low.
+XMP0a enable0 WAL_ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ lifts the FP nodes of 17 cells through M4 within 1 ns at sf_cold
+XMP0b WAL0 WWL0 enable0 VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ as its partner in the stack
+XMN0a WAL0 WAL_ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ sinks 17 FP nodes through M4 as WAL falls
+XMN0b WAL0 WWL0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an unselected row low
+
+XMP1a enable1 WAL_ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ series pull-up, as in row 0
+XMP1b WAL1 WWL1 enable1 VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ series pull-up, as in row 0
+XMN1a WAL1 WAL_ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ pull-down, as in row 0
+XMN1b WAL1 WWL1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ row hold, as in row 0
+
+XMP2a enable2 WAL_ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ series pull-up, as in row 0
+XMP2b WAL2 WWL2 enable2 VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ series pull-up, as in row 0
+XMN2a WAL2 WAL_ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ pull-down, as in row 0
+XMN2b WAL2 WWL2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ row hold, as in row 0
+
+XMP3a enable3 WAL_ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ series pull-up, as in row 0
+XMP3b WAL3 WWL3 enable3 VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ series pull-up, as in row 0
+XMN3a WAL3 WAL_ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ pull-down, as in row 0
+XMN3b WAL3 WWL3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ row hold, as in row 0
+
+XMP4a enable4 WAL_ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ series pull-up, as in row 0
+XMP4b WAL4 WWL4 enable4 VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ series pull-up, as in row 0
+XMN4a WAL4 WAL_ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ pull-down, as in row 0
+XMN4b WAL4 WWL4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ row hold, as in row 0
+
+XMP5a enable5 WAL_ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ series pull-up, as in row 0
+XMP5b WAL5 WWL5 enable5 VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ series pull-up, as in row 0
+XMN5a WAL5 WAL_ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ pull-down, as in row 0
+XMN5b WAL5 WWL5 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ row hold, as in row 0
+
+XMP6a enable6 WAL_ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ series pull-up, as in row 0
+XMP6b WAL6 WWL6 enable6 VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ series pull-up, as in row 0
+XMN6a WAL6 WAL_ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ pull-down, as in row 0
+XMN6b WAL6 WWL6 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ row hold, as in row 0
+
+XMP7a enable7 WAL_ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ series pull-up, as in row 0
+XMP7b WAL7 WWL7 enable7 VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ series pull-up, as in row 0
+XMN7a WAL7 WAL_ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ pull-down, as in row 0
+XMN7b WAL7 WWL7 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ row hold, as in row 0
+
+XMP8a enable8 WAL_ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ series pull-up, as in row 0
+XMP8b WAL8 WWL8 enable8 VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ series pull-up, as in row 0
+XMN8a WAL8 WAL_ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ pull-down, as in row 0
+XMN8b WAL8 WWL8 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ row hold, as in row 0
+
+XMP9a enable9 WAL_ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ series pull-up, as in row 0
+XMP9b WAL9 WWL9 enable9 VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ series pull-up, as in row 0
+XMN9a WAL9 WAL_ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ pull-down, as in row 0
+XMN9b WAL9 WWL9 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ row hold, as in row 0
+
+XMP10a enable10 WAL_ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ series pull-up, as in row 0
+XMP10b WAL10 WWL10 enable10 VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ series pull-up, as in row 0
+XMN10a WAL10 WAL_ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ pull-down, as in row 0
+XMN10b WAL10 WWL10 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ row hold, as in row 0
+
+XMP11a enable11 WAL_ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ series pull-up, as in row 0
+XMP11b WAL11 WWL11 enable11 VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ series pull-up, as in row 0
+XMN11a WAL11 WAL_ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ pull-down, as in row 0
+XMN11b WAL11 WWL11 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ row hold, as in row 0
+
+XMP12a enable12 WAL_ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ series pull-up, as in row 0
+XMP12b WAL12 WWL12 enable12 VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ series pull-up, as in row 0
+XMN12a WAL12 WAL_ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ pull-down, as in row 0
+XMN12b WAL12 WWL12 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ row hold, as in row 0
+
+XMP13a enable13 WAL_ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ series pull-up, as in row 0
+XMP13b WAL13 WWL13 enable13 VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ series pull-up, as in row 0
+XMN13a WAL13 WAL_ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ pull-down, as in row 0
+XMN13b WAL13 WWL13 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ row hold, as in row 0
+
+XMP14a enable14 WAL_ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ series pull-up, as in row 0
+XMP14b WAL14 WWL14 enable14 VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ series pull-up, as in row 0
+XMN14a WAL14 WAL_ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ pull-down, as in row 0
+XMN14b WAL14 WWL14 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ row hold, as in row 0
+
+XMP15a enable15 WAL_ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ series pull-up, as in row 0
+XMP15b WAL15 WWL15 enable15 VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ series pull-up, as in row 0
+XMN15a WAL15 WAL_ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ pull-down, as in row 0
+XMN15b WAL15 WWL15 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ row hold, as in row 0
 .ends write_assist

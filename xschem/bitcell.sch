@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {two fingers keep a 1 8 sigma above M5 at sf 85 C, 3 nA into a 0 at ff_hot} 40 -60 0 0 0.2 0.2 {}
+T {two fingers keep a 1 at least 5.3 sigma above its leakage at sf 85 C against M5 at L=4, 3 nA into a 0 at ff_hot} 40 -60 0 0 0.2 0.2 {}
 T {L=1 gives about 0.75 V on RBL in 1 ns at ss_cold, and no more} 640 -60 0 0 0.2 0.2 {}
-T {lvt lifts FP from a 0.9 V node at ss_cold; source on FBVDD, which drops in standby} 1240 -60 0 0 0.2 0.2 {}
-T {L=2 skews the trip up yet pulls FP down within the WAL gap} 1840 -60 0 0 0.2 0.2 {}
-T {L=8 leaks 1.4 pA from a 1 at sf 85 C, still loses to M1 in a write} 2440 -60 0 0 0.2 0.2 {}
+T {lvt lifts FP from the 1.0 V that M1 leaves at ss_cold; two fingers halve the drain on FP; source on FBVDD, which drops in standby} 1240 -60 0 0 0.2 0.2 {}
+T {L=1 pulls FP down in 1 ns at ss_cold; against M3 at 4 um the trip stays at 1.0 V at ss_cold and 1.6 V at fs_hot} 1840 -60 0 0 0.2 0.2 {}
+T {L=4 leaves FP 2.7 to 3.7 ns to rise at ss_cold and sf_cold, where L=8 left 7 to 9 ns; L=3 would cut the keeper margin to 4.4 sigma} 2440 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.18 W=1.4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -17,15 +17,15 @@ C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2 L=1 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=M3 L=0.35 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=M3 L=0.35 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M4 L=2 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M4 L=1 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M5 L=8 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M5 L=4 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {header, L=0.35 leaks pA when off, lifts 17 FP nodes in a write} 40 -60 0 0 0.2 0.2 {}
-T {clamp, holds FBVDD about 0.5 V under VDD in standby} 640 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.35 W=20 nf=4 mult=1
+T {header, 80 um holds FBVDD within 35 mV while a row's FP nodes rise at ss_cold and sf_cold; L=0.35 leaks 2 pA when off at ff_hot} 40 -60 0 0 0.2 0.2 {}
+T {clamp, rests FBVDD 0.53 V under VDD at ff_hot with the array on it, for under 1 nA} 640 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.35 W=80 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

@@ -23,6 +23,10 @@ T {mirror of Q side} 1750 -40 0 0 0.2 0.2 {}
 T {mirror of Q side} 2050 -40 0 0 0.2 0.2 {}
 T {mirror of Q side} 1750 160 0 0 0.2 0.2 {}
 T {mirror of Q side} 1750 360 0 0 0.2 0.2 {}
+T {samples RBL, open before the tail turns on, so the kick stays off the bitline} -950 360 0 0 0.2 0.2 {}
+T {matches M20, VREF sees the same switch} 650 360 0 0 0.2 0.2 {}
+T {both inputs float on equal capacitors, so the kick is common} -950 560 0 0 0.2 0.2 {}
+T {matches C1} 650 560 0 0 0.2 0.2 {}
 C {ipin.sym} -600 -400 0 0 {name=p1 lab=RBL}
 C {ipin.sym} -600 -340 0 0 {name=p2 lab=VREF}
 C {ipin.sym} -600 -280 0 0 {name=p3 lab=SAE}
@@ -43,7 +47,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 370 0 0 {name=l5 lab=INNER_RBL}
-C {lab_pin.sym} -320 400 0 0 {name=l6 lab=RBL}
+C {lab_pin.sym} -320 400 0 0 {name=l6 lab=SAMPLE_RBL}
 C {lab_pin.sym} -280 430 0 0 {name=l7 lab=TAIL}
 C {lab_pin.sym} -280 400 0 0 {name=l8 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M3 L=0.5 W=2 nf=1 mult=1
@@ -51,7 +55,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 370 0 0 {name=l9 lab=INNER_REF}
-C {lab_pin.sym} 280 400 0 0 {name=l10 lab=VREF}
+C {lab_pin.sym} 280 400 0 0 {name=l10 lab=SAMPLE_REF}
 C {lab_pin.sym} 320 430 0 0 {name=l11 lab=TAIL}
 C {lab_pin.sym} 320 400 0 0 {name=l12 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -300 200 0 0 {name=M4 L=0.3 W=1 nf=1 mult=1
@@ -182,3 +186,25 @@ C {lab_pin.sym} 1720 370 0 0 {name=l81 lab=STACK_QB}
 C {lab_pin.sym} 1680 400 0 0 {name=l82 lab=OUT_RBL}
 C {lab_pin.sym} 1720 430 0 0 {name=l83 lab=VSS}
 C {lab_pin.sym} 1720 400 0 0 {name=l84 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -900 400 0 0 {name=M20 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -880 430 0 0 {name=l85 lab=SAMPLE_RBL}
+C {lab_pin.sym} -920 400 0 0 {name=l86 lab=SAE}
+C {lab_pin.sym} -880 370 0 0 {name=l87 lab=RBL}
+C {lab_pin.sym} -880 400 0 0 {name=l88 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 900 400 0 0 {name=M21 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 430 0 0 {name=l89 lab=SAMPLE_REF}
+C {lab_pin.sym} 880 400 0 0 {name=l90 lab=SAE}
+C {lab_pin.sym} 920 370 0 0 {name=l91 lab=VREF}
+C {lab_pin.sym} 920 400 0 0 {name=l92 lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -900 600 0 0 {name=C1 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {lab_pin.sym} -900 570 0 0 {name=l93 lab=SAMPLE_RBL}
+C {lab_pin.sym} -900 630 0 0 {name=l94 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 600 0 0 {name=C2 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 570 0 0 {name=l95 lab=SAMPLE_REF}
+C {lab_pin.sym} 900 630 0 0 {name=l96 lab=VSS}
