@@ -116,7 +116,7 @@ rre RE_S RE 500
 * STANDBY START
 * FBVDD starts at the lowest standby level the feedback supply reaches with the whole array on
 * it, from a DC check at each corner: 1.8 V less 0.49 V at tt, 1.98 V less 0.58 V (fs_hot, against
-* 0.53 V at ff_hot) and 1.62 V less 0.67 V (sf_cold, against 0.64 V at ss_cold). The cold level rests
+* 0.54 V at ff_hot) and 1.62 V less 0.67 V (sf_cold, against 0.64 V at ss_cold). The cold level rests
 * on leakage below gmin's own current, so it is a floor rather than a level a sleep would reach.
 .param fbvdd_sleep={vdd < 1.7 ? vdd-0.67 : vdd < 1.9 ? vdd-0.49 : vdd-0.58}
 .ic v(sleep)={vdd} v(fbvdd)={fbvdd_sleep}

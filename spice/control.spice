@@ -4,14 +4,15 @@
 * SLEEP only changes while CLK is low, so a plain AND gives a clean gated clock
 xawake SLEEP VSS VSS VDD VDD awake sky130_fd_sc_hd__inv_1
 xladder SLEEP VSS VSS VDD VDD LADDER_EN sky130_fd_sc_hd__inv_2
-* The access flip-flops and the address latches get a lightly loaded gate of their own
-xaccess_clock_gate CLK awake VSS VSS VDD VDD access_clock sky130_fd_sc_hd__and2_2
-xdata_clock_gate CLK awake VSS VSS VDD VDD data_clock sky130_fd_sc_hd__and2_2 $ 16 latch gates
+* The access flip-flops and the address latches get a lightly loaded gate of their own.
+* An access under way keeps both gates high, so the latches stay shut past CLK falling: a
+* write at ss_cold and sf_cold ends 12 to 14 ns after the edge.
+xaccess_clock_gate CLK awake write_active read_active VSS VSS VDD VDD access_clock sky130_fd_sc_hd__a211o_2
+xdata_clock_gate CLK awake write_active read_active VSS VSS VDD VDD data_clock sky130_fd_sc_hd__a211o_2 $ 16 latch gates
 
 * ADDRESS AND DATA REGISTERS
-* Latches, open while CLK is low and shut while it is high. The rows and the write data are used
-* only until the access ends, and every access ends before CLK falls, so they do the work of
-* flip-flops, and the address is settled before the edge.
+* Latches, open while CLK is low and no access is under way. The rows and the write data are
+* used only until the access ends, so they do the work of flip-flops.
 xaddress0 A0 access_clock VSS VSS VDD VDD RA0 sky130_fd_sc_hd__dlxtn_1
 xaddress1 A1 access_clock VSS VSS VDD VDD RA1 sky130_fd_sc_hd__dlxtn_1
 xaddress2 A2 access_clock VSS VSS VDD VDD RA2 sky130_fd_sc_hd__dlxtn_1
@@ -89,6 +90,9 @@ xsense_delay4 sense_delay3 VSS VSS VDD VDD sae_stop sky130_fd_sc_hd__dlygate4sd3
 * READ OUTPUTS
 xpre_n read_active VSS VSS VDD VDD PRE_N sky130_fd_sc_hd__buf_2 $ 17 precharge gates and 50 fF
 xrwl_enable strobe read_active VSS VSS VDD VDD RWL_EN sky130_fd_sc_hd__and2b_1
-xsae_gate sae_stop strobe VSS VSS VDD VDD sae_pulse sky130_fd_sc_hd__and2b_1
-xsae sae_pulse VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_4 $ 17 StrongARM tails and 50 fF
+xsae_gate sae_stop strobe VSS VSS VDD VDD sae_pulse_n sky130_fd_sc_hd__nand2b_1
+* SAE must reach the replica column, at the far end of the wire, within 0.25 ns from 10% to 90%
+* at sf_cold. Two devices do it where a kit buf_16 would add 44 instances.
+XMsae_up SAE sae_pulse_n VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ 0.18 ns edge into 17 amplifiers and the wire at sf_cold; hvt for standby leakage
+XMsae_down SAE sae_pulse_n VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ the fall only ends the decision
 .ends
