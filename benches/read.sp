@@ -1,6 +1,6 @@
 arbor-hold read access, clock to output through the control, read decoder and column
 
-.include ../spice/column.spice
+.include ../spice/array.spice
 .include ../spice/control.spice
 .include ../spice/row_decoder.spice
 
@@ -14,12 +14,12 @@ xctl CLK SLEEP WE RE A0 A1 A2 A3
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + RA0 RA1 RA2 RA3
 + DX0 DX1 DX2 DX3 DX4 DX5 DX6 DX7 DX8 DX9 DX10 DX11 DX12 DX13 DX14 DX15
-+ WEN WWL_EN WAL_EN RWL_EN PRE_N SAE LADDER_EN VDD 0 control
++ WEN WWL_EN WAL_EN RWL_EN PRE_N SAE LADDER_EN FBVDD VDD 0 control
 xrdec RA0 RA1 RA2 RA3 RWL_EN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VDD 0 row_decoder
 xcol VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ VDD WEN PRE_N SAE VREF Q FBVDD VDD 0 column
++ VDD WEN PRE_N sae_far VREF Q FBVDD VDD 0 column
 vdd VDD 0 {vdd}
 xfb SLEEP FBVDD VDD 0 feedback_supply
 
@@ -28,104 +28,92 @@ xfb SLEEP FBVDD VDD 0 feedback_supply
 xout Q 0 0 VDD VDD DOUT sky130_fd_sc_hd__buf_2
 xnext DOUT 0 0 VDD VDD DOUT_N sky130_fd_sc_hd__inv_1
 
-* ROW LOAD
-* Rows 3 and 7 carry 16 more cells holding 1, each on a bitline of its own with its precharge.
-xload3_0 VDD 0 VDD RWL3 RBL3_0 FBVDD VDD 0 bitcell
-xpre3_0 PRE_N RBL3_0 VDD 0 precharge
-crbl3_0 RBL3_0 0 12f
-xload3_1 VDD 0 VDD RWL3 RBL3_1 FBVDD VDD 0 bitcell
-xpre3_1 PRE_N RBL3_1 VDD 0 precharge
-crbl3_1 RBL3_1 0 12f
-xload3_2 VDD 0 VDD RWL3 RBL3_2 FBVDD VDD 0 bitcell
-xpre3_2 PRE_N RBL3_2 VDD 0 precharge
-crbl3_2 RBL3_2 0 12f
-xload3_3 VDD 0 VDD RWL3 RBL3_3 FBVDD VDD 0 bitcell
-xpre3_3 PRE_N RBL3_3 VDD 0 precharge
-crbl3_3 RBL3_3 0 12f
-xload3_4 VDD 0 VDD RWL3 RBL3_4 FBVDD VDD 0 bitcell
-xpre3_4 PRE_N RBL3_4 VDD 0 precharge
-crbl3_4 RBL3_4 0 12f
-xload3_5 VDD 0 VDD RWL3 RBL3_5 FBVDD VDD 0 bitcell
-xpre3_5 PRE_N RBL3_5 VDD 0 precharge
-crbl3_5 RBL3_5 0 12f
-xload3_6 VDD 0 VDD RWL3 RBL3_6 FBVDD VDD 0 bitcell
-xpre3_6 PRE_N RBL3_6 VDD 0 precharge
-crbl3_6 RBL3_6 0 12f
-xload3_7 VDD 0 VDD RWL3 RBL3_7 FBVDD VDD 0 bitcell
-xpre3_7 PRE_N RBL3_7 VDD 0 precharge
-crbl3_7 RBL3_7 0 12f
-xload3_8 VDD 0 VDD RWL3 RBL3_8 FBVDD VDD 0 bitcell
-xpre3_8 PRE_N RBL3_8 VDD 0 precharge
-crbl3_8 RBL3_8 0 12f
-xload3_9 VDD 0 VDD RWL3 RBL3_9 FBVDD VDD 0 bitcell
-xpre3_9 PRE_N RBL3_9 VDD 0 precharge
-crbl3_9 RBL3_9 0 12f
-xload3_10 VDD 0 VDD RWL3 RBL3_10 FBVDD VDD 0 bitcell
-xpre3_10 PRE_N RBL3_10 VDD 0 precharge
-crbl3_10 RBL3_10 0 12f
-xload3_11 VDD 0 VDD RWL3 RBL3_11 FBVDD VDD 0 bitcell
-xpre3_11 PRE_N RBL3_11 VDD 0 precharge
-crbl3_11 RBL3_11 0 12f
-xload3_12 VDD 0 VDD RWL3 RBL3_12 FBVDD VDD 0 bitcell
-xpre3_12 PRE_N RBL3_12 VDD 0 precharge
-crbl3_12 RBL3_12 0 12f
-xload3_13 VDD 0 VDD RWL3 RBL3_13 FBVDD VDD 0 bitcell
-xpre3_13 PRE_N RBL3_13 VDD 0 precharge
-crbl3_13 RBL3_13 0 12f
-xload3_14 VDD 0 VDD RWL3 RBL3_14 FBVDD VDD 0 bitcell
-xpre3_14 PRE_N RBL3_14 VDD 0 precharge
-crbl3_14 RBL3_14 0 12f
-xload3_15 VDD 0 VDD RWL3 RBL3_15 FBVDD VDD 0 bitcell
-xpre3_15 PRE_N RBL3_15 VDD 0 precharge
-crbl3_15 RBL3_15 0 12f
-xload7_0 VDD 0 VDD RWL7 RBL7_0 FBVDD VDD 0 bitcell
-xpre7_0 PRE_N RBL7_0 VDD 0 precharge
-crbl7_0 RBL7_0 0 12f
-xload7_1 VDD 0 VDD RWL7 RBL7_1 FBVDD VDD 0 bitcell
-xpre7_1 PRE_N RBL7_1 VDD 0 precharge
-crbl7_1 RBL7_1 0 12f
-xload7_2 VDD 0 VDD RWL7 RBL7_2 FBVDD VDD 0 bitcell
-xpre7_2 PRE_N RBL7_2 VDD 0 precharge
-crbl7_2 RBL7_2 0 12f
-xload7_3 VDD 0 VDD RWL7 RBL7_3 FBVDD VDD 0 bitcell
-xpre7_3 PRE_N RBL7_3 VDD 0 precharge
-crbl7_3 RBL7_3 0 12f
-xload7_4 VDD 0 VDD RWL7 RBL7_4 FBVDD VDD 0 bitcell
-xpre7_4 PRE_N RBL7_4 VDD 0 precharge
-crbl7_4 RBL7_4 0 12f
-xload7_5 VDD 0 VDD RWL7 RBL7_5 FBVDD VDD 0 bitcell
-xpre7_5 PRE_N RBL7_5 VDD 0 precharge
-crbl7_5 RBL7_5 0 12f
-xload7_6 VDD 0 VDD RWL7 RBL7_6 FBVDD VDD 0 bitcell
-xpre7_6 PRE_N RBL7_6 VDD 0 precharge
-crbl7_6 RBL7_6 0 12f
-xload7_7 VDD 0 VDD RWL7 RBL7_7 FBVDD VDD 0 bitcell
-xpre7_7 PRE_N RBL7_7 VDD 0 precharge
-crbl7_7 RBL7_7 0 12f
-xload7_8 VDD 0 VDD RWL7 RBL7_8 FBVDD VDD 0 bitcell
-xpre7_8 PRE_N RBL7_8 VDD 0 precharge
-crbl7_8 RBL7_8 0 12f
-xload7_9 VDD 0 VDD RWL7 RBL7_9 FBVDD VDD 0 bitcell
-xpre7_9 PRE_N RBL7_9 VDD 0 precharge
-crbl7_9 RBL7_9 0 12f
-xload7_10 VDD 0 VDD RWL7 RBL7_10 FBVDD VDD 0 bitcell
-xpre7_10 PRE_N RBL7_10 VDD 0 precharge
-crbl7_10 RBL7_10 0 12f
-xload7_11 VDD 0 VDD RWL7 RBL7_11 FBVDD VDD 0 bitcell
-xpre7_11 PRE_N RBL7_11 VDD 0 precharge
-crbl7_11 RBL7_11 0 12f
-xload7_12 VDD 0 VDD RWL7 RBL7_12 FBVDD VDD 0 bitcell
-xpre7_12 PRE_N RBL7_12 VDD 0 precharge
-crbl7_12 RBL7_12 0 12f
-xload7_13 VDD 0 VDD RWL7 RBL7_13 FBVDD VDD 0 bitcell
-xpre7_13 PRE_N RBL7_13 VDD 0 precharge
-crbl7_13 RBL7_13 0 12f
-xload7_14 VDD 0 VDD RWL7 RBL7_14 FBVDD VDD 0 bitcell
-xpre7_14 PRE_N RBL7_14 VDD 0 precharge
-crbl7_14 RBL7_14 0 12f
-xload7_15 VDD 0 VDD RWL7 RBL7_15 FBVDD VDD 0 bitcell
-xpre7_15 PRE_N RBL7_15 VDD 0 precharge
-crbl7_15 RBL7_15 0 12f
+* OTHER COLUMNS
+* SAE reaches this column at the far end of the array's own wire, as it does the replica column.
+* Rows 3 and 7 of the other sixteen columns hold 1, so RWL3 and RWL7 carry 17 cells of 1. Each
+* column keeps those two cells, its precharge and its amplifier, with the junctions and wire of
+* the fourteen cells left out lumped.
+xwire SAE sae0 sae1 sae2 sae3 sae4 sae5 sae6 sae7 sae8 sae9 sae10 sae11 sae12 sae13 sae14 sae15 sae_far 0 sae_wire
+xload3_0 VDD 0 VDD RWL3 RBL_0 FBVDD VDD 0 bitcell
+xload7_0 VDD 0 VDD RWL7 RBL_0 FBVDD VDD 0 bitcell
+xpre_0 PRE_N RBL_0 VDD 0 precharge
+crbl_0 RBL_0 0 15f
+xsa_0 RBL_0 VREF sae0 Q_0 QB_0 VDD 0 sense_amp
+xload3_1 VDD 0 VDD RWL3 RBL_1 FBVDD VDD 0 bitcell
+xload7_1 VDD 0 VDD RWL7 RBL_1 FBVDD VDD 0 bitcell
+xpre_1 PRE_N RBL_1 VDD 0 precharge
+crbl_1 RBL_1 0 15f
+xsa_1 RBL_1 VREF sae1 Q_1 QB_1 VDD 0 sense_amp
+xload3_2 VDD 0 VDD RWL3 RBL_2 FBVDD VDD 0 bitcell
+xload7_2 VDD 0 VDD RWL7 RBL_2 FBVDD VDD 0 bitcell
+xpre_2 PRE_N RBL_2 VDD 0 precharge
+crbl_2 RBL_2 0 15f
+xsa_2 RBL_2 VREF sae2 Q_2 QB_2 VDD 0 sense_amp
+xload3_3 VDD 0 VDD RWL3 RBL_3 FBVDD VDD 0 bitcell
+xload7_3 VDD 0 VDD RWL7 RBL_3 FBVDD VDD 0 bitcell
+xpre_3 PRE_N RBL_3 VDD 0 precharge
+crbl_3 RBL_3 0 15f
+xsa_3 RBL_3 VREF sae3 Q_3 QB_3 VDD 0 sense_amp
+xload3_4 VDD 0 VDD RWL3 RBL_4 FBVDD VDD 0 bitcell
+xload7_4 VDD 0 VDD RWL7 RBL_4 FBVDD VDD 0 bitcell
+xpre_4 PRE_N RBL_4 VDD 0 precharge
+crbl_4 RBL_4 0 15f
+xsa_4 RBL_4 VREF sae4 Q_4 QB_4 VDD 0 sense_amp
+xload3_5 VDD 0 VDD RWL3 RBL_5 FBVDD VDD 0 bitcell
+xload7_5 VDD 0 VDD RWL7 RBL_5 FBVDD VDD 0 bitcell
+xpre_5 PRE_N RBL_5 VDD 0 precharge
+crbl_5 RBL_5 0 15f
+xsa_5 RBL_5 VREF sae5 Q_5 QB_5 VDD 0 sense_amp
+xload3_6 VDD 0 VDD RWL3 RBL_6 FBVDD VDD 0 bitcell
+xload7_6 VDD 0 VDD RWL7 RBL_6 FBVDD VDD 0 bitcell
+xpre_6 PRE_N RBL_6 VDD 0 precharge
+crbl_6 RBL_6 0 15f
+xsa_6 RBL_6 VREF sae6 Q_6 QB_6 VDD 0 sense_amp
+xload3_7 VDD 0 VDD RWL3 RBL_7 FBVDD VDD 0 bitcell
+xload7_7 VDD 0 VDD RWL7 RBL_7 FBVDD VDD 0 bitcell
+xpre_7 PRE_N RBL_7 VDD 0 precharge
+crbl_7 RBL_7 0 15f
+xsa_7 RBL_7 VREF sae7 Q_7 QB_7 VDD 0 sense_amp
+xload3_8 VDD 0 VDD RWL3 RBL_8 FBVDD VDD 0 bitcell
+xload7_8 VDD 0 VDD RWL7 RBL_8 FBVDD VDD 0 bitcell
+xpre_8 PRE_N RBL_8 VDD 0 precharge
+crbl_8 RBL_8 0 15f
+xsa_8 RBL_8 VREF sae8 Q_8 QB_8 VDD 0 sense_amp
+xload3_9 VDD 0 VDD RWL3 RBL_9 FBVDD VDD 0 bitcell
+xload7_9 VDD 0 VDD RWL7 RBL_9 FBVDD VDD 0 bitcell
+xpre_9 PRE_N RBL_9 VDD 0 precharge
+crbl_9 RBL_9 0 15f
+xsa_9 RBL_9 VREF sae9 Q_9 QB_9 VDD 0 sense_amp
+xload3_10 VDD 0 VDD RWL3 RBL_10 FBVDD VDD 0 bitcell
+xload7_10 VDD 0 VDD RWL7 RBL_10 FBVDD VDD 0 bitcell
+xpre_10 PRE_N RBL_10 VDD 0 precharge
+crbl_10 RBL_10 0 15f
+xsa_10 RBL_10 VREF sae10 Q_10 QB_10 VDD 0 sense_amp
+xload3_11 VDD 0 VDD RWL3 RBL_11 FBVDD VDD 0 bitcell
+xload7_11 VDD 0 VDD RWL7 RBL_11 FBVDD VDD 0 bitcell
+xpre_11 PRE_N RBL_11 VDD 0 precharge
+crbl_11 RBL_11 0 15f
+xsa_11 RBL_11 VREF sae11 Q_11 QB_11 VDD 0 sense_amp
+xload3_12 VDD 0 VDD RWL3 RBL_12 FBVDD VDD 0 bitcell
+xload7_12 VDD 0 VDD RWL7 RBL_12 FBVDD VDD 0 bitcell
+xpre_12 PRE_N RBL_12 VDD 0 precharge
+crbl_12 RBL_12 0 15f
+xsa_12 RBL_12 VREF sae12 Q_12 QB_12 VDD 0 sense_amp
+xload3_13 VDD 0 VDD RWL3 RBL_13 FBVDD VDD 0 bitcell
+xload7_13 VDD 0 VDD RWL7 RBL_13 FBVDD VDD 0 bitcell
+xpre_13 PRE_N RBL_13 VDD 0 precharge
+crbl_13 RBL_13 0 15f
+xsa_13 RBL_13 VREF sae13 Q_13 QB_13 VDD 0 sense_amp
+xload3_14 VDD 0 VDD RWL3 RBL_14 FBVDD VDD 0 bitcell
+xload7_14 VDD 0 VDD RWL7 RBL_14 FBVDD VDD 0 bitcell
+xpre_14 PRE_N RBL_14 VDD 0 precharge
+crbl_14 RBL_14 0 15f
+xsa_14 RBL_14 VREF sae14 Q_14 QB_14 VDD 0 sense_amp
+xload3_15 VDD 0 VDD RWL3 RBL_15 FBVDD VDD 0 bitcell
+xload7_15 VDD 0 VDD RWL7 RBL_15 FBVDD VDD 0 bitcell
+xpre_15 PRE_N RBL_15 VDD 0 precharge
+crbl_15 RBL_15 0 15f
+xsa_15 RBL_15 VREF sae15 Q_15 QB_15 VDD 0 sense_amp
 
 * REFERENCE
 * Ladder and selector at the code on REF, decoupled as in the macro.
@@ -145,9 +133,22 @@ vref4 REF4_S 0 {vdd*(floor(ref_code/16)-2*floor(ref_code/32))}
 rref4 REF4_S REF4 500
 
 * DATA
-.ic v(xcol.xcell0.sn)={vdd} v(xcol.xcell0.fp)=0 v(xcol.xcell1.sn)={vdd} v(xcol.xcell1.fp)=0 v(xcol.xcell2.sn)={vdd} v(xcol.xcell2.fp)=0 v(xcol.xcell3.sn)={vdd} v(xcol.xcell3.fp)=0 v(xcol.xcell4.sn)={vdd} v(xcol.xcell4.fp)=0 v(xcol.xcell5.sn)={vdd} v(xcol.xcell5.fp)=0 v(xcol.xcell6.sn)={vdd} v(xcol.xcell6.fp)=0 v(xcol.xcell8.sn)={vdd} v(xcol.xcell8.fp)=0 v(xcol.xcell9.sn)={vdd} v(xcol.xcell9.fp)=0 v(xcol.xcell10.sn)={vdd} v(xcol.xcell10.fp)=0 v(xcol.xcell11.sn)={vdd} v(xcol.xcell11.fp)=0 v(xcol.xcell12.sn)={vdd} v(xcol.xcell12.fp)=0 v(xcol.xcell13.sn)={vdd} v(xcol.xcell13.fp)=0 v(xcol.xcell14.sn)={vdd} v(xcol.xcell14.fp)=0 v(xcol.xcell15.sn)={vdd} v(xcol.xcell15.fp)=0
+* VREF and the reference side of each amplifier start at the level of the selected tap, which
+* the ladder puts at (64 + code)/96 of the supply.
+.ic v(VREF)={vdd*(64+ref_code)/96} v(xcol.xsa.sample_ref)={vdd*(64+ref_code)/96} v(xsa_0.sample_ref)={vdd*(64+ref_code)/96} v(xsa_1.sample_ref)={vdd*(64+ref_code)/96} v(xsa_2.sample_ref)={vdd*(64+ref_code)/96} v(xsa_3.sample_ref)={vdd*(64+ref_code)/96}
+.ic v(xsa_4.sample_ref)={vdd*(64+ref_code)/96} v(xsa_5.sample_ref)={vdd*(64+ref_code)/96} v(xsa_6.sample_ref)={vdd*(64+ref_code)/96} v(xsa_7.sample_ref)={vdd*(64+ref_code)/96} v(xsa_8.sample_ref)={vdd*(64+ref_code)/96} v(xsa_9.sample_ref)={vdd*(64+ref_code)/96}
+.ic v(xsa_10.sample_ref)={vdd*(64+ref_code)/96} v(xsa_11.sample_ref)={vdd*(64+ref_code)/96} v(xsa_12.sample_ref)={vdd*(64+ref_code)/96} v(xsa_13.sample_ref)={vdd*(64+ref_code)/96} v(xsa_14.sample_ref)={vdd*(64+ref_code)/96} v(xsa_15.sample_ref)={vdd*(64+ref_code)/96}
+.ic v(xcol.xcell0.sn)={vdd} v(xcol.xcell0.fp)=0 v(xcol.xcell1.sn)={vdd} v(xcol.xcell1.fp)=0 v(xcol.xcell2.sn)={vdd} v(xcol.xcell2.fp)=0 v(xcol.xcell3.sn)={vdd} v(xcol.xcell3.fp)=0 v(xcol.xcell4.sn)={vdd} v(xcol.xcell4.fp)=0
+.ic v(xcol.xcell5.sn)={vdd} v(xcol.xcell5.fp)=0 v(xcol.xcell6.sn)={vdd} v(xcol.xcell6.fp)=0 v(xcol.xcell8.sn)={vdd} v(xcol.xcell8.fp)=0 v(xcol.xcell9.sn)={vdd} v(xcol.xcell9.fp)=0 v(xcol.xcell10.sn)={vdd} v(xcol.xcell10.fp)=0
+.ic v(xcol.xcell11.sn)={vdd} v(xcol.xcell11.fp)=0 v(xcol.xcell12.sn)={vdd} v(xcol.xcell12.fp)=0 v(xcol.xcell13.sn)={vdd} v(xcol.xcell13.fp)=0 v(xcol.xcell14.sn)={vdd} v(xcol.xcell14.fp)=0 v(xcol.xcell15.sn)={vdd} v(xcol.xcell15.fp)=0
 .ic v(xcol.xcell7.sn)=0 v(xcol.xcell7.fp)={vdd}
-.ic v(xload3_0.sn)={vdd} v(xload3_0.fp)=0 v(xload3_1.sn)={vdd} v(xload3_1.fp)=0 v(xload3_2.sn)={vdd} v(xload3_2.fp)=0 v(xload3_3.sn)={vdd} v(xload3_3.fp)=0 v(xload3_4.sn)={vdd} v(xload3_4.fp)=0 v(xload3_5.sn)={vdd} v(xload3_5.fp)=0 v(xload3_6.sn)={vdd} v(xload3_6.fp)=0 v(xload3_7.sn)={vdd} v(xload3_7.fp)=0 v(xload3_8.sn)={vdd} v(xload3_8.fp)=0 v(xload3_9.sn)={vdd} v(xload3_9.fp)=0 v(xload3_10.sn)={vdd} v(xload3_10.fp)=0 v(xload3_11.sn)={vdd} v(xload3_11.fp)=0 v(xload3_12.sn)={vdd} v(xload3_12.fp)=0 v(xload3_13.sn)={vdd} v(xload3_13.fp)=0 v(xload3_14.sn)={vdd} v(xload3_14.fp)=0 v(xload3_15.sn)={vdd} v(xload3_15.fp)=0 v(xload7_0.sn)={vdd} v(xload7_0.fp)=0 v(xload7_1.sn)={vdd} v(xload7_1.fp)=0 v(xload7_2.sn)={vdd} v(xload7_2.fp)=0 v(xload7_3.sn)={vdd} v(xload7_3.fp)=0 v(xload7_4.sn)={vdd} v(xload7_4.fp)=0 v(xload7_5.sn)={vdd} v(xload7_5.fp)=0 v(xload7_6.sn)={vdd} v(xload7_6.fp)=0 v(xload7_7.sn)={vdd} v(xload7_7.fp)=0 v(xload7_8.sn)={vdd} v(xload7_8.fp)=0 v(xload7_9.sn)={vdd} v(xload7_9.fp)=0 v(xload7_10.sn)={vdd} v(xload7_10.fp)=0 v(xload7_11.sn)={vdd} v(xload7_11.fp)=0 v(xload7_12.sn)={vdd} v(xload7_12.fp)=0 v(xload7_13.sn)={vdd} v(xload7_13.fp)=0 v(xload7_14.sn)={vdd} v(xload7_14.fp)=0 v(xload7_15.sn)={vdd} v(xload7_15.fp)=0
+.ic v(xload3_0.sn)={vdd} v(xload3_0.fp)=0 v(xload7_0.sn)={vdd} v(xload7_0.fp)=0 v(xload3_1.sn)={vdd} v(xload3_1.fp)=0 v(xload7_1.sn)={vdd} v(xload7_1.fp)=0 v(xload3_2.sn)={vdd} v(xload3_2.fp)=0
+.ic v(xload7_2.sn)={vdd} v(xload7_2.fp)=0 v(xload3_3.sn)={vdd} v(xload3_3.fp)=0 v(xload7_3.sn)={vdd} v(xload7_3.fp)=0 v(xload3_4.sn)={vdd} v(xload3_4.fp)=0 v(xload7_4.sn)={vdd} v(xload7_4.fp)=0
+.ic v(xload3_5.sn)={vdd} v(xload3_5.fp)=0 v(xload7_5.sn)={vdd} v(xload7_5.fp)=0 v(xload3_6.sn)={vdd} v(xload3_6.fp)=0 v(xload7_6.sn)={vdd} v(xload7_6.fp)=0 v(xload3_7.sn)={vdd} v(xload3_7.fp)=0
+.ic v(xload7_7.sn)={vdd} v(xload7_7.fp)=0 v(xload3_8.sn)={vdd} v(xload3_8.fp)=0 v(xload7_8.sn)={vdd} v(xload7_8.fp)=0 v(xload3_9.sn)={vdd} v(xload3_9.fp)=0 v(xload7_9.sn)={vdd} v(xload7_9.fp)=0
+.ic v(xload3_10.sn)={vdd} v(xload3_10.fp)=0 v(xload7_10.sn)={vdd} v(xload7_10.fp)=0 v(xload3_11.sn)={vdd} v(xload3_11.fp)=0 v(xload7_11.sn)={vdd} v(xload7_11.fp)=0 v(xload3_12.sn)={vdd} v(xload3_12.fp)=0
+.ic v(xload7_12.sn)={vdd} v(xload7_12.fp)=0 v(xload3_13.sn)={vdd} v(xload3_13.fp)=0 v(xload7_13.sn)={vdd} v(xload7_13.fp)=0 v(xload3_14.sn)={vdd} v(xload3_14.fp)=0 v(xload7_14.sn)={vdd} v(xload7_14.fp)=0
+.ic v(xload3_15.sn)={vdd} v(xload3_15.fp)=0 v(xload7_15.sn)={vdd} v(xload7_15.fp)=0
 
 * STIMULUS
 * Reads of row 7 (0), row 3 (1), row 7 (0) in cycles 1 to 3.
@@ -172,33 +173,12 @@ rsleep SLEEP_S SLEEP 500
 * The run starts from the initial conditions, with no operating point: gmin stepping through the
 * latches of the control took most of a run's time.
 .tran {tclk/200} {4*tclk} uic
-.save v(vdd) v(clk) v(dout) v(q) v(xcol.rbl) v(vref) v(sae)
+.save v(vdd) v(clk) v(dout) v(q) v(xcol.rbl) v(vref) v(sae_far) v(ref0) v(ref1) v(ref2) v(ref3) v(ref4)
+.save v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(tap16) v(tap17) v(tap18) v(tap19) v(tap20) v(tap21) v(tap22) v(tap23) v(tap24) v(tap25) v(tap26) v(tap27) v(tap28) v(tap29) v(tap30) v(tap31)
 
 .control
 run
-let half = v(vdd)[0]/2
-
-* ACCESS
-* Clock edge to DOUT at half the supply, for the 1 in cycle 2 and the 0 in cycle 3.
-meas tran clk2 when v(clk)=$&half rise=2
-meas tran clk3 when v(clk)=$&half rise=3
-meas tran dout_rise when v(dout)=$&half rise=1 td=$&clk2
-meas tran dout_fall when v(dout)=$&half fall=1 td=$&clk3
-let access1_ns = (dout_rise - clk2)*1e9
-let access0_ns = (dout_fall - clk3)*1e9
-let access_ns = access1_ns
-if access0_ns > access1_ns
-  let access_ns = access0_ns
-end
-print access1_ns
-print access0_ns
-print access_ns
-
-* BITLINE AT THE STROBE
-meas tran sae2 when v(sae)=$&half rise=2
-meas tran rbl_one_v find v(xcol.rbl) at=$&sae2
-meas tran vref_v find v(vref) at=$&sae2
-quit
 .endc
+.include measures/read.inc
 
 .end

@@ -7,7 +7,7 @@ arbor-hold standby, whole macro holding all zeros and then all ones with SLEEP h
 .param hold_us=200
 .param wake_cycles=4
 .param ref_code=8
-* Starts of the two sleeps and of the two wake-ups
+* Starts of the two sleeps, and the ends of SLEEP's falls
 .param sleep1={17*tclk}
 .param wake1={sleep1+hold_us*1u}
 .param sleep2={wake1+(wake_cycles+20)*tclk}
@@ -112,8 +112,8 @@ vclk1 CLK_S CLK_M1 pulse(0 {vdd} {tclk} {tedge} {tedge} {tclk/2-tedge} {tclk} 16
 vclk2 CLK_M1 CLK_M2 pulse(0 {vdd} {wake1+tclk} {tedge} {tedge} {tclk/2-tedge} {tclk} {wake_cycles+19})
 vclk3 CLK_M2 0 pulse(0 {vdd} {wake2+tclk} {tedge} {tedge} {tclk/2-tedge} {tclk} {wake_cycles+4})
 rclk CLK_S CLK 200
-vsleep1 SLEEP_S SLEEP_M pulse(0 {vdd} {sleep1} {tedge} {tedge} {hold_us*1u-tedge} 1 1)
-vsleep2 SLEEP_M 0 pulse(0 {vdd} {sleep2} {tedge} {tedge} {hold_us*1u-tedge} 1 1)
+vsleep1 SLEEP_S SLEEP_M pulse(0 {vdd} {sleep1} {tedge} {tedge} {hold_us*1u-2*tedge} 1 1)
+vsleep2 SLEEP_M 0 pulse(0 {vdd} {sleep2} {tedge} {tedge} {hold_us*1u-2*tedge} 1 1)
 rsleep SLEEP_S SLEEP 500
 vwe1 WE_S WE_M pulse(0 {vdd} {0.5*tclk} {tedge} {tedge} {16*tclk-tedge} 1 1)
 vwe2 WE_M 0 pulse(0 {vdd} {wake1+(wake_cycles+3.5)*tclk} {tedge} {tedge} {16*tclk-tedge} 1 1)

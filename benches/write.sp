@@ -17,7 +17,7 @@ xctl CLK SLEEP WE RE A0 A1 A2 A3
 + D_IN 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + RA0 RA1 RA2 RA3
 + D DX0 DX1 DX2 DX3 DX4 DX5 DX6 DX7 DX8 DX9 DX10 DX11 DX12 DX13 DX14
-+ WEN WWL_EN WAL_EN RWL_EN PRE_N SAE LADDER_EN VDD 0 control
++ WEN WWL_EN WAL_EN RWL_EN PRE_N SAE LADDER_EN FBVDD VDD 0 control
 xwdec RA0 RA1 RA2 RA3 WWL_EN WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDD 0 row_decoder
 xwal WAL_EN WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + WAL0 WAL1 WAL2 WAL3 WAL4 WAL5 WAL6 WAL7 WAL8 WAL9 WAL10 WAL11 WAL12 WAL13 WAL14 WAL15 VDD 0 write_assist

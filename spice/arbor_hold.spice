@@ -13,7 +13,7 @@ xctl CLK SLEEP WE RE ADDR0 ADDR1 ADDR2 ADDR3
 + DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
 + RA0 RA1 RA2 RA3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
-+ WEN WWL_EN WAL_EN RWL_EN PRE_N SAE LADDER_EN VDD VSS control
++ WEN WWL_EN WAL_EN RWL_EN PRE_N SAE LADDER_EN FBVDD VDD VSS control
 
 * ROWS
 xwdec RA0 RA1 RA2 RA3 WWL_EN WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDD VSS row_decoder

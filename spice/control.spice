@@ -1,4 +1,4 @@
-.subckt control CLK SLEEP WE RE A0 A1 A2 A3 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 RA0 RA1 RA2 RA3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 WEN WWL_EN WAL_EN RWL_EN PRE_N SAE LADDER_EN VDD VSS
+.subckt control CLK SLEEP WE RE A0 A1 A2 A3 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 RA0 RA1 RA2 RA3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 WEN WWL_EN WAL_EN RWL_EN PRE_N SAE LADDER_EN FBVDD VDD VSS
 
 * SLEEP AND CLOCK GATING
 * SLEEP only changes while CLK is low, so a plain AND gives a clean gated clock
@@ -48,10 +48,11 @@ xwrite_delay2 write_delay1 VSS VSS VDD VDD wal_start sky130_fd_sc_hd__clkdlybuf4
 * WAL_EN ends when a copy of the cell's inverter, written 0 from wal_start, has lifted its FP
 * against ten times the gate of M5. A cell's FP rises within 0.5 ns at tt but takes about 3 ns at
 * ss_cold and 4 ns at sf_cold, which no chain of kit cells follows. The copy idles holding 1 with
-* its FP held low, so it draws no current in standby.
+* its FP held low, and its M3 sits on FBVDD as the cells' do, because that lvt pfet with its gate
+* at its source leaks about 1.4 uA at ff_hot.
 xreplica_bitline wal_start VSS VSS VDD VDD replica_bitline sky130_fd_sc_hd__inv_1
 XMR1 replica_sn VSS replica_bitline VDD sky130_fd_pr__pfet_01v8 L=0.18 W=1.4 nf=2 ad=0.203 as=0.406 pd=1.98 ps=3.96 $ as M1
-XMR3 replica_fp replica_sn VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ as M3
+XMR3 replica_fp replica_sn FBVDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ as M3
 XMR4 replica_fp replica_sn wal_start VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as M4
 XMR5 replica_sn replica_fp VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as M5
 XMRL VSS replica_fp VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=2.1 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ pulse at least twice FP's rise at ss_cold and sf_cold
