@@ -103,7 +103,27 @@ rsleep SLEEP_S SLEEP 500
 * VREF starts at its own tap, 64+ref_code of the ladder's 96 segments up from VSS, which lies
 * within 1 mV of the settled level at every corner. From the initial conditions alone it needed
 * more than 70 ns behind the selector and its capacitor.
-.ic v(xdut.vref)={vdd*(64+ref_code)/96}
+.param vref_start={vdd*(64+ref_code)/96}
+.ic v(xdut.vref)={vref_start}
+* The amplifiers' sampling capacitors start there too, and at VDD on the bitline side. From 0 V
+* the 17 of them pulled VREF 7.7 mV short of its level at the first read at sf_cold.
+.ic v(xdut.xarr.xcol0.xsa.sample_ref)={vref_start} v(xdut.xarr.xcol1.xsa.sample_ref)={vref_start}
++ v(xdut.xarr.xcol2.xsa.sample_ref)={vref_start} v(xdut.xarr.xcol3.xsa.sample_ref)={vref_start}
++ v(xdut.xarr.xcol4.xsa.sample_ref)={vref_start} v(xdut.xarr.xcol5.xsa.sample_ref)={vref_start}
++ v(xdut.xarr.xcol6.xsa.sample_ref)={vref_start} v(xdut.xarr.xcol7.xsa.sample_ref)={vref_start}
++ v(xdut.xarr.xcol8.xsa.sample_ref)={vref_start} v(xdut.xarr.xcol9.xsa.sample_ref)={vref_start}
++ v(xdut.xarr.xcol10.xsa.sample_ref)={vref_start} v(xdut.xarr.xcol11.xsa.sample_ref)={vref_start}
++ v(xdut.xarr.xcol12.xsa.sample_ref)={vref_start} v(xdut.xarr.xcol13.xsa.sample_ref)={vref_start}
++ v(xdut.xarr.xcol14.xsa.sample_ref)={vref_start} v(xdut.xarr.xcol15.xsa.sample_ref)={vref_start}
++ v(xdut.xarr.xrep.xsa.sample_ref)={vref_start} v(xdut.xarr.xcol0.xsa.sample_rbl)={vdd}
++ v(xdut.xarr.xcol1.xsa.sample_rbl)={vdd} v(xdut.xarr.xcol2.xsa.sample_rbl)={vdd}
++ v(xdut.xarr.xcol3.xsa.sample_rbl)={vdd} v(xdut.xarr.xcol4.xsa.sample_rbl)={vdd}
++ v(xdut.xarr.xcol5.xsa.sample_rbl)={vdd} v(xdut.xarr.xcol6.xsa.sample_rbl)={vdd}
++ v(xdut.xarr.xcol7.xsa.sample_rbl)={vdd} v(xdut.xarr.xcol8.xsa.sample_rbl)={vdd}
++ v(xdut.xarr.xcol9.xsa.sample_rbl)={vdd} v(xdut.xarr.xcol10.xsa.sample_rbl)={vdd}
++ v(xdut.xarr.xcol11.xsa.sample_rbl)={vdd} v(xdut.xarr.xcol12.xsa.sample_rbl)={vdd}
++ v(xdut.xarr.xcol13.xsa.sample_rbl)={vdd} v(xdut.xarr.xcol14.xsa.sample_rbl)={vdd}
++ v(xdut.xarr.xcol15.xsa.sample_rbl)={vdd} v(xdut.xarr.xrep.xsa.sample_rbl)={vdd}
 * The write rows and FBVDD start high, so that every cell starts as a clean 0. With the rows at
 * 0 V the cells' write devices charged every node to about 0.95 V, where the sensing inverters
 * conducted 3 uA each until their rows were written.
@@ -114,7 +134,7 @@ rsleep SLEEP_S SLEEP 500
 
 * The run starts from the initial conditions, with no operating point: gmin stepping through the
 * latches of the control took most of a run's time.
-.tran {tclk/80} {67*tclk} uic
+.tran {tclk/80} {67*tclk} 0 {tclk/20} uic
 .save i(vdd) v(vdd) v(clk) v(we) v(re) v(addr0) v(addr1) v(addr2) v(addr3)
 + v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(din6) v(din7) v(din8) v(din9) v(din10) v(din11) v(din12) v(din13) v(din14) v(din15)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)

@@ -6,6 +6,7 @@ arbor-hold read margin, replica and four data columns, code search and read
 
 .param tclk=20n
 .param ref_code=8
+.param twait=60n
 
 * CONTROL AND ROWS
 * The strobe comes from the control's own delay chain, so it moves with the corner.
@@ -121,7 +122,7 @@ xcref VREF 0 sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 
 * DATA
 * VREF and the reference side of each amplifier start at the level of the tap at the pin code,
-* which the ladder puts at (64 + code)/96 of the supply.
+* which the ladder puts at (64 + code)/96 of the supply. The ladder's own nodes start from 0 V.
 .ic v(VREF)={vdd*(64+ref_code)/96} v(xrep.xsa.sample_ref)={vdd*(64+ref_code)/96} v(xcol0.xsa.sample_ref)={vdd*(64+ref_code)/96} v(xcol1.xsa.sample_ref)={vdd*(64+ref_code)/96} v(xcol2.xsa.sample_ref)={vdd*(64+ref_code)/96} v(xcol3.xsa.sample_ref)={vdd*(64+ref_code)/96}
 .ic v(xsa_0.sample_ref)={vdd*(64+ref_code)/96} v(xsa_1.sample_ref)={vdd*(64+ref_code)/96} v(xsa_2.sample_ref)={vdd*(64+ref_code)/96} v(xsa_3.sample_ref)={vdd*(64+ref_code)/96} v(xsa_4.sample_ref)={vdd*(64+ref_code)/96} v(xsa_5.sample_ref)={vdd*(64+ref_code)/96}
 .ic v(xsa_6.sample_ref)={vdd*(64+ref_code)/96} v(xsa_7.sample_ref)={vdd*(64+ref_code)/96} v(xsa_8.sample_ref)={vdd*(64+ref_code)/96} v(xsa_9.sample_ref)={vdd*(64+ref_code)/96} v(xsa_10.sample_ref)={vdd*(64+ref_code)/96} v(xsa_11.sample_ref)={vdd*(64+ref_code)/96}
@@ -139,8 +140,9 @@ xcref VREF 0 sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 
 * STIMULUS
 * The code, RE and the row are set between clock edges by the search in the measurement include,
-* through kit buffers. The code starts at the pin code.
-vclk CLK_S 0 pulse(0 {vdd} {tclk} 200p 200p {tclk/2-200p} {tclk})
+* through kit buffers. The code starts at the pin code. The first edge waits for the ladder, which
+* starts from 0 V and holds VREF within 1 mV of its settled level after about 70 ns at ss_cold.
+vclk CLK_S 0 pulse(0 {vdd} {twait+tclk} 200p 200p {tclk/2-200p} {tclk})
 rclk CLK_S CLK 200
 vbuf VBUF 0 {vdd}
 vcode0 CODE0 0 dc {vdd*(floor(ref_code/1)-2*floor(ref_code/2))}
@@ -162,15 +164,17 @@ rsleep SLEEP_S SLEEP 500
 
 * The run starts from the initial conditions, with no operating point: gmin stepping through the
 * latches of the control took most of a run's time.
-.tran 200p {27.5*tclk} uic
+.tran 200p {twait+28.5*tclk} uic
 .save v(vdd) v(clk) v(sae_far) v(vref) v(qr) v(q0) v(q1) v(q2) v(q3) v(xrep.rbl) v(xcol0.rbl) v(xcol1.rbl) v(xcol2.rbl) v(xcol3.rbl)
 .save v(ref0) v(ref1) v(ref2) v(ref3) v(ref4)
 .save v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(tap16) v(tap17) v(tap18) v(tap19) v(tap20) v(tap21) v(tap22) v(tap23) v(tap24) v(tap25) v(tap26) v(tap27) v(tap28) v(tap29) v(tap30) v(tap31)
 
-* The search in the include resumes from this first stop, half a cycle in.
+* The search in the include resumes from this first stop, half a cycle before the first edge.
+* tclk and twait repeat the parameters above.
 .control
 let tclk = 20n
-let first_stop = 0.5*tclk
+let twait = 60n
+let first_stop = twait + 0.5*tclk
 stop when time = $&first_stop
 run
 .endc

@@ -7,6 +7,7 @@ arbor-hold read access, clock to output through the control, read decoder and co
 .param tclk=20n
 .param tedge=200p
 .param ref_code=8
+.param twait=80n
 
 * CIRCUIT
 * Every cell holds 1 but row 7. Unselected 1s feed the bitline from their word lines once it falls.
@@ -134,7 +135,7 @@ rref4 REF4_S REF4 500
 
 * DATA
 * VREF and the reference side of each amplifier start at the level of the selected tap, which
-* the ladder puts at (64 + code)/96 of the supply.
+* the ladder puts at (64 + code)/96 of the supply. The ladder's own nodes start from 0 V.
 .ic v(VREF)={vdd*(64+ref_code)/96} v(xcol.xsa.sample_ref)={vdd*(64+ref_code)/96} v(xsa_0.sample_ref)={vdd*(64+ref_code)/96} v(xsa_1.sample_ref)={vdd*(64+ref_code)/96} v(xsa_2.sample_ref)={vdd*(64+ref_code)/96} v(xsa_3.sample_ref)={vdd*(64+ref_code)/96}
 .ic v(xsa_4.sample_ref)={vdd*(64+ref_code)/96} v(xsa_5.sample_ref)={vdd*(64+ref_code)/96} v(xsa_6.sample_ref)={vdd*(64+ref_code)/96} v(xsa_7.sample_ref)={vdd*(64+ref_code)/96} v(xsa_8.sample_ref)={vdd*(64+ref_code)/96} v(xsa_9.sample_ref)={vdd*(64+ref_code)/96}
 .ic v(xsa_10.sample_ref)={vdd*(64+ref_code)/96} v(xsa_11.sample_ref)={vdd*(64+ref_code)/96} v(xsa_12.sample_ref)={vdd*(64+ref_code)/96} v(xsa_13.sample_ref)={vdd*(64+ref_code)/96} v(xsa_14.sample_ref)={vdd*(64+ref_code)/96} v(xsa_15.sample_ref)={vdd*(64+ref_code)/96}
@@ -151,13 +152,15 @@ rref4 REF4_S REF4 500
 .ic v(xload3_15.sn)={vdd} v(xload3_15.fp)=0 v(xload7_15.sn)={vdd} v(xload7_15.fp)=0
 
 * STIMULUS
-* Reads of row 7 (0), row 3 (1), row 7 (0) in cycles 1 to 3.
-vclk CLK_S 0 pulse(0 {vdd} {tclk} {tedge} {tedge} {tclk/2-tedge} {tclk})
+* Reads of row 7 (0), row 3 (1), row 7 (0) in cycles 1 to 3. The first edge waits for the ladder,
+* which starts from 0 V and holds VREF within 1 mV of its settled level after about 70 ns at
+* ss_cold.
+vclk CLK_S 0 pulse(0 {vdd} {twait+tclk} {tedge} {tedge} {tclk/2-tedge} {tclk})
 rclk CLK_S CLK 200
-vre RE_S 0 pulse(0 {vdd} {0.5*tclk} {tedge} {tedge} {3*tclk-tedge} {10*tclk} 1)
+vre RE_S 0 pulse(0 {vdd} {twait+0.5*tclk} {tedge} {tedge} {3*tclk-tedge} {10*tclk} 1)
 rre RE_S RE 500
 * Row 7 is 0111 and row 3 is 0011, so only A2 moves.
-va2 A2_S 0 pulse({vdd} 0 {1.5*tclk} {tedge} {tedge} {tclk-tedge} {10*tclk} 1)
+va2 A2_S 0 pulse({vdd} 0 {twait+1.5*tclk} {tedge} {tedge} {tclk-tedge} {10*tclk} 1)
 ra2 A2_S A2 500
 va0 A0_S 0 {vdd}
 ra0 A0_S A0 500
@@ -172,7 +175,7 @@ rsleep SLEEP_S SLEEP 500
 
 * The run starts from the initial conditions, with no operating point: gmin stepping through the
 * latches of the control took most of a run's time.
-.tran {tclk/200} {4*tclk} uic
+.tran {tclk/200} {twait+4*tclk} uic
 .save v(vdd) v(clk) v(dout) v(q) v(xcol.rbl) v(vref) v(sae_far) v(ref0) v(ref1) v(ref2) v(ref3) v(ref4)
 .save v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(tap16) v(tap17) v(tap18) v(tap19) v(tap20) v(tap21) v(tap22) v(tap23) v(tap24) v(tap25) v(tap26) v(tap27) v(tap28) v(tap29) v(tap30) v(tap31)
 

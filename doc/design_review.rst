@@ -2,9 +2,11 @@ Design review
 =============
 
 Before any design work the plan was reviewed from the requirements and the plan alone, working
-concrete cases by hand and with single-device runs in the kit. A second reading of the plan and
-the specification added cases 13 to 16, none of which was simulated when it was raised. The table keeps each failing case, how much it mattered,
-the fix taken and the bench or run that shows it now.
+concrete cases by hand and with single-device runs in the kit (cases 1 to 12). A second reading of
+the plan and the specification added four more, none of which was simulated when it was raised.
+When the first cut drew 175 uA in standby, the change to the cell and the feedback supply was
+reviewed again (cases 13 to 20, numbered as in the plan). Each table keeps the failing case, how
+much it mattered, the fix taken and the bench or run that shows it now.
 
 Severity is *blocks* where the case, left alone, misses a limit of the specification, and *costs*
 where it only eats margin, power or CPU time.
@@ -96,7 +98,20 @@ where it only eats margin, power or CPU time.
      - costs
      - A wake-up time in cycles; the standby bench wakes and reads the held data back.
      - standby_wake_read.
-   * - 13
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
      - hold_one ran the sf section only at -40 C, where leakage is negligible, and accepted a 1 that
        is still falling at 200 us.
      - blocks
@@ -105,21 +120,21 @@ where it only eats margin, power or CPU time.
      - hold_one_sf_hot, hold_one_settled and hold_one_settled_sf_hot, 16 samples each. In the run
        that the README's results come from, the worst 1 there dropped 28 mV, and 64 mV with its
        final fall added.
-   * - 14
+   * - 2
      - The ready row passes when the calibration logic settles on a wrong code, since the startup
        bench prints only the cycle count.
      - blocks
      - The startup bench must read two words back and hold VREF at the final code 100 mV from the
        replica's bitline levels at the strobe. The logic is not built yet.
      - Listed in signoff/pending with the calibration logic.
-   * - 15
+   * - 3
      - Calibration that runs while SLEEP is high reads a replica that never moves and raises READY
        with a code at the end of the range.
      - blocks
      - The calibration logic takes SLEEP, keeps a finished code and READY through it, and holds off
        or restarts an unfinished search until SLEEP is low and VREF has settled. Not built yet.
      - Listed in signoff/pending with the calibration logic.
-   * - 16
+   * - 4
      - The strobe comes from a kit-cell chain that fast PMOS shortens, while the slow NMOS read
        device develops the bitline as at ss, so fs at -40 C and 1.62 V may leave the least margin.
      - blocks
@@ -127,3 +142,86 @@ where it only eats margin, power or CPU time.
        -40 C and 1.62 V.
      - read_margin_fs_cold, 16 samples. In the run that the README's results come from, the case
        held in direction but not in size: 198 mV at fs, -40 C against 253 mV at ss_cold.
+
+Review of the standby change
+----------------------------
+
+The first cut drew 175 uA in standby with all ones at ff_hot, through the lvt pull-up M3 of every
+stored 1 and through M1 at L=0.15 into every stored 0. The answer was the feedback supply FBVDD
+and a resized M1 and M5. Cases 13 to 17 come from reading that change against the kit's leakage
+and mismatch figures and the first-cut netlists, and 18 to 20 from the first cut's read waveforms
+at tt and sf_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 13
+     - A keeper three times M5's leakage does not make a stored 1 an equilibrium. M1 at 0.7/0.18
+       against M5 at 0.42/8 has a median ratio of 2.5, 2.4 sigma of the kit's mismatch from a lost
+       1, about one cell in 120.
+     - blocks
+     - M1 takes two fingers of 0.7/0.18 (W=1.4, nf=2), which keeps with about 10 pA at kit sf,
+       85 C and passes about 3 nA into a stored 0 at ff_hot. M5 is 0.42/4, the shortest that
+       keeps 5 sigma (case 14).
+     - Own row keeper_sigmas_sf_hot: 48 cells of the real bitcell in one run, two seeds, at kit sf,
+       85 C and both supply ends. hold_one_sf_hot and hold_one_settled_sf_hot with 16 seeds.
+   * - 14
+     - A longer M5 loads FP in every write. At 0.42/8 FP took 6.9 ns to rise at ss_cold and 9.0 ns
+       at sf_cold, and a write of 0 there ended near 1 V.
+     - blocks
+     - M5 at 0.42/4, and the WAL pulse and the WAL-to-WWL gap timed by copies of the cell's
+       inverter in the control, so that each is at least twice FP's rise or fall at ss_cold and
+       sf_cold. A write now ends 12 to 14 ns after the clock edge at the cold corners, so the
+       address and data latches stay shut while an access is under way.
+     - write_zero and write_one at every corner; the write bench prints fp_rise_ns, fp_settle_ns,
+       the pulse and the gap.
+   * - 15
+     - A write right after SLEEP falls meets FBVDD still low, so M3 gives no assist and a 0 stays
+       near 0.9 V.
+     - blocks
+     - The first access after SLEEP falls waits the wake-up time, 80 ns (4 cycles at 50 MHz), which
+       covers VREF. FBVDD is back within 10 mV of VDD 0.4 ns after SLEEP falls.
+     - Own row write_zero_wake at ss_cold and sf_cold: the write bench starts in standby with FBVDD
+       at its standby level and writes a 0 at the first edge allowed.
+   * - 16
+     - The bitcell had no FBVDD port, so M3's source stayed on VDD.
+     - blocks
+     - Bitcell ports WWL WAL WBL RWL RBL FBVDD VDD VSS, M3's n-well on VDD, and the block
+       feedback_supply: an 80/0.35 header while SLEEP is low and a 0.42/1 nfet diode from VDD
+       while it is high. The write timing's copy of the cell puts its M3 on FBVDD too.
+     - standby_current; the standby bench prints the cells' and the periphery's shares and FBVDD
+       in each sleep.
+   * - 17
+     - The macro runs overran their CPU and memory budget: 3,489 MOSFETs, every node saved.
+     - costs
+     - Address and data latches in place of flip-flops, row decoders that decode inside their own
+       word-line drivers, one NOR a row for the write assist, copies of the cell in place of
+       delay chains; the macro and standby decks save only what their measures and the
+       scoreboard read.
+     - Device count, run times and memory in the README.
+   * - 18
+     - The read bench read against a VREF still 40 to 80 mV short of its code.
+     - costs
+     - Benches that read start VREF at its tap's level, and print its distance from the settled
+       level at each strobe.
+     - The read and margin benches' vref_error_mv.
+   * - 19
+     - The amplifier kicked a floating RBL down by 260 to 350 mV while it decided a 0, and a slow
+       SAE edge let the dip decide (the sf_cold misread).
+     - blocks
+     - Both inputs are sampled onto small kit MIM capacitors through pfets that SAE opens, so the
+       kick lands on two equal nodes and not on the bitline. SAE is driven by a stronger driver
+       along a distributed wire.
+     - Own rows read_dip at every corner, sae_edge, and read_decisions and read_decisions_fs_cold
+       with 16 seeds at ss_cold and at fs, -40 C, 1.62 V; function_corners.
+   * - 20
+     - The default trapezoidal integration rang on the kit's fast edges.
+     - costs
+     - Gear integration for every simulation of the sign-off.
+     - Every bench; the README's figures come from a run with it.

@@ -34,7 +34,7 @@ proc whole {figures name} {
 
 # margin_known.sp (see margin_decks.tcl): pin code 8, the 1 reads as 1 from code 5 up and the 0
 # from code 23 up, so the final code is 14. VREF is 1.2 V plus 20 mV a code plus 3 mV, and 7 mV
-# at the sixth strobe; the taps move 10 mV after the first edge. At the pin code (VREF 1.363 V)
+# at the sixth strobe; the taps fall 10 mV after the first read. At the pin code (VREF 1.363 V)
 # the highest 1 is 1.12 V and the lowest 0 1.70 V; at the final code (1.483 V) 1.20 V and
 # 1.62 V. In the last read column 2 dips 30 mV during the decision and column 0 60 mV after it.
 set known [spice::figures [inlined margin_known]]
@@ -67,7 +67,7 @@ test margin-end {the same levels at the end of the decision} -body {
     spice::near [spice::figure $known margin_end_mv] 137
 } -result 1
 
-test margin-vref-error {worst distance from the tap's level at the first edge, at the sixth strobe} -body {
+test margin-vref-error {worst distance from the tap's level before the first read, at the sixth strobe} -body {
     spice::near [spice::figure $known vref_error_mv] 7
 } -result 1
 
@@ -83,9 +83,10 @@ test margin-decisions {all five outputs right in both final reads} -body {
     list [whole $known decisions_correct] [whole $known final_read_errors]
 } -result {10 0}
 
-# margin_edges.sp: at 1.62 V, pin code 20, the 1 reads as 1 at every code and the 0 at none, so
-# the trips are 0 and 32 and the final code 16. VREF is 1.0 V plus 18 mV a code plus 2 mV, and
-# 6 mV below its tap at the last strobe. At the pin code (1.362 V) the highest 1 is 1.20 V and
+# margin_edges.sp: at 1.62 V, with the first edge 60 ns later than in margin_known.sp and pin
+# code 20, the 1 reads as 1 at every code and the 0 at none, so the trips are 0 and 32 and the
+# final code 16. VREF is 1.0 V plus 18 mV a code plus 2 mV, and 6 mV below its tap at the last
+# strobe. At the pin code (1.362 V) the highest 1 is 1.20 V and
 # the lowest 0 1.45 V; at the final code VREF is 1.290 V against a highest 1 of 1.21 V, and
 # 1.282 V against a lowest 0 of 1.50 V. The replica dips 40 mV in the last read, and Q2 keeps 1.
 set edges [spice::figures [inlined margin_edges]]

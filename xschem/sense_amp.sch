@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {tail, wider is faster but kicks RBL harder} 50 560 0 0 0.2 0.2 {}
+T {tail, wider is faster but kicks the sampled inputs harder} 50 560 0 0 0.2 0.2 {}
 T {input pair, area for the offset sigma} -250 360 0 0 0.2 0.2 {}
 T {matches M2} 350 360 0 0 0.2 0.2 {}
 T {L=0.3 for matching} -250 160 0 0 0.2 0.2 {}
@@ -23,10 +23,10 @@ T {mirror of Q side} 1750 -40 0 0 0.2 0.2 {}
 T {mirror of Q side} 2050 -40 0 0 0.2 0.2 {}
 T {mirror of Q side} 1750 160 0 0 0.2 0.2 {}
 T {mirror of Q side} 1750 360 0 0 0.2 0.2 {}
-T {samples RBL, open before the tail turns on, so the kick stays off the bitline} -950 360 0 0 0.2 0.2 {}
-T {matches M20, VREF sees the same switch} 650 360 0 0 0.2 0.2 {}
-T {both inputs float on equal capacitors, so the kick is common} -950 560 0 0 0.2 0.2 {}
-T {matches C1} 650 560 0 0 0.2 0.2 {}
+T {minimum switch, opens as SAE rises, so the kick of the input pair stays off the bitline} -850 360 0 0 0.2 0.2 {}
+T {matches M20} 950 360 0 0 0.2 0.2 {}
+T {8 fF keeps the input gate from following the tail down; equal on both sides, so the kick is common} -850 560 0 0 0.2 0.2 {}
+T {matches C1} 950 560 0 0 0.2 0.2 {}
 C {ipin.sym} -600 -400 0 0 {name=p1 lab=RBL}
 C {ipin.sym} -600 -340 0 0 {name=p2 lab=VREF}
 C {ipin.sym} -600 -280 0 0 {name=p3 lab=SAE}

@@ -1,5 +1,5 @@
 .control
-* The bench has stopped at half a cycle, before the first edge, with tclk set.
+* The bench has stopped half a cycle before the first edge, which comes twait + tclk into the run.
 let supply = v(vdd)[length(v(vdd))-1]
 let half = supply/2
 
@@ -14,8 +14,9 @@ end
 
 * SEARCH
 * Edge 1 idles at the pin code, edges 2 and 3 read rows 0 and 1 at it. Each of the ten search
-* steps is an idle edge, on which the new code settles, and a read. Edge 24 idles at the final
-* code, and edges 25 and 26 read rows 0 and 1 at it. Row 0 holds 1 and row 1 holds 0, so the
+* steps is an idle edge, on which the new code settles, and a read. Edges 24 and 25 idle at the
+* final code, whose step from the last code of the search can span most of the ladder, and edges
+* 26 and 27 read rows 0 and 1 at it. Row 0 holds 1 and row 1 holds 0, so the
 * first five steps find the lowest code that reads the 1 as 1 and the next five the lowest code
 * that reads the 0 as 1.
 let code = ref_code
@@ -28,7 +29,7 @@ let read_on = 0
 let read_edge = vector(14)
 let reads = 0
 let n = 1
-while n le 27
+while n le 28
   let q = v(qr)[length(v(qr))-1]
   let read_on = 0
   if n eq 2
@@ -74,11 +75,11 @@ while n le 27
       end
     end
   end
-  if n eq 25
+  if n eq 26
     let read_on = 1
     let read_row = 0
   end
-  if n eq 26
+  if n eq 27
     let read_on = 1
     let read_row = 1
   end
@@ -99,8 +100,8 @@ while n le 27
     let bit = bit + 1
   end
   let n = n + 1
-  let tstop = (n - 0.5)*tclk
-  if n le 27
+  let tstop = twait + (n - 0.5)*tclk
+  if n le 28
     stop when time = $&tstop
   end
   resume
@@ -114,14 +115,14 @@ print code
 * Each read's strobe is the first rise of SAE at the replica column after its edge, and its
 * decision ends as SAE starts to fall (90% of the supply), before the reset devices turn on.
 * Reads 1 and 2 are at the pin code, 13 and 14 at the final code. VREF is held against the level
-* of the selected tap at the first edge, before any read has kicked charge into the ladder. Every
-* measure gets a name of its own, so none can keep a value from an earlier read.
+* of the selected tap at the first read's edge, before any read has kicked charge into the
+* ladder. Every measure gets a name of its own, so none can keep a value from an earlier read.
 let late = 0.9*supply
 let vref_error_mv = 0
-let quiet = tclk
+let quiet = twait + read_edge[0]*tclk
 let r = 0
 while r lt 14
-  let edge_time = read_edge[r]*tclk
+  let edge_time = twait + read_edge[r]*tclk
   let read = r + 1
   meas tran strobe_r$&read when v(sae_far)=$&half rise=1 td=$&edge_time
   let strobe = strobe_r$&read
@@ -283,8 +284,8 @@ print dip_to_margin
 
 * DECISIONS AT THE FINAL CODE
 * Each of the five outputs must show the row just read, half a cycle after the next edge.
-let one_time = 25.5*tclk
-let zero_time = 26.5*tclk
+let one_time = twait + 26.5*tclk
+let zero_time = twait + 27.5*tclk
 meas tran one_rep find v(qr) at=$&one_time
 meas tran one_0 find v(q0) at=$&one_time
 meas tran one_1 find v(q1) at=$&one_time
