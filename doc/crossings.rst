@@ -115,4 +115,51 @@ The read bench covers the precharge, the sense amplifier, the read decoder, the 
 chain, the ladder and the selector with the MIM on VREF. The margin bench adds the code search
 against the replica at the passive crossings.
 
-READ
+The read and margin benches ran on the circuits of commit 83b5286.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Read access, 1 and 0 (ns)
+   * - ff_hot_low
+     - 2.54, 2.45
+   * - fs_hot_low
+     - 3.04, 2.90
+   * - sf_hot_low
+     - 3.04, 2.94
+   * - sf_hot_high
+     - 2.04, 2.01
+   * - ss_cold_rc_low
+     - 3.88, 3.71
+   * - ff_hot_rc_high
+     - 1.78, 1.73
+
+The specification's limit on read access is 8 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip of the 1, final code
+     - Margin before and after calibration (mV)
+     - Decisions right at the final code
+     - RBL dip (mV)
+     - Worst VREF error at a strobe (mV)
+   * - ss_cold_rc_low
+     - 2, 17
+     - 283, 285
+     - 10 of 10
+     - 0
+     - 7.7
+   * - ff_hot_rc_high
+     - 6, 19
+     - 321, 306
+     - 10 of 10
+     - 0
+     - 20.2
+
+At both passive crossings the search for the 0 ran off the top of the ladder (code 32), which
+is normal for a 0 that has not moved, so the final code is the midpoint against the end of the
+range. The worst VREF error is taken over every strobe of the search, each of which follows a
+code step by one idle cycle. The margin figures are nominal, without mismatch.

@@ -118,7 +118,7 @@ Second reading
      - Own rows on the sf section at 85 C at both supply ends, and a row on the drop plus the final
        fall over another millisecond.
      - hold_one_sf_hot, hold_one_settled and hold_one_settled_sf_hot, 16 samples each. In the run
-       that the README's results come from, the worst 1 there dropped 28 mV, and 64 mV with its
+       that the README's results come from, the worst 1 there dropped 15.7 mV, and 61 mV with its
        final fall added.
    * - 2
      - The ready row passes when the calibration logic settles on a wrong code, since the startup

@@ -25,3 +25,9 @@ The same 130 ns run with three buf_4 in parallel on SAE, in place of one, raised
 0.25 ns, and the amplifier then took the RBL side and Q fell to 0. A stronger SAE driver in the
 control is therefore the likely fix. It is not in the design yet, because the whole macro bench has
 not been run with it at every corner.
+
+Both causes are now mended. SAE is driven by an own hvt pfet of 16/0.15 along a distributed wire and
+reaches the replica column, at the far end, in 0.17 ns at sf_cold (`signoff sim strobe` at
+sf_cold). The amplifier samples both inputs onto small kit MIM capacitors through switches that
+SAE opens, so its kick no longer reaches the bitline. In the clean-clone run of `.ci/run` on
+commit 83b5286 the macro bench read 512 of 512 bits at sf_cold and at the other four corners.
