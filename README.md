@@ -7,15 +7,17 @@ settings through link power-down with no refresh engine and no retention clock, 
 
 Each bit is held on the gate of the read device of a pseudo-static gain cell. A sensing inverter
 turns on a long pull-down while the node holds 0, so the leakage of the write device is sunk rather
-than integrated, and a write-assist line on that inverter finishes every written 0. A replica column
-gives the calibration logic a 1 and a 0 to read, so that the sense reference can be set at start-up.
+than integrated, and a write-assist line on that inverter finishes every written 0. The inverter's
+pull-up runs from a feedback supply (FBVDD) that drops about 0.5 V below VDD in standby, which cuts
+the leakage of every stored 1 to picoamperes. A replica column gives the calibration logic a 1 and
+a 0 to read, so that the sense reference can be set at start-up.
 
 ```
             ADDR  WE RE DIN[15:0]  CLK  SLEEP  RST_N REF[4:0] CAL_BYPASS
               |    |  |     |        |     |       |     |        |
           +---v----v--v-----v--------v-----v--+  +-v-----v--------v---+
-          |  control (kit cells)               |  |  calibration       |
-          |  registers, pulse and strobe chains|<-|  (not built yet)   |
+          |  control                           |  |  calibration       |
+          |  latches, pulse and strobe timing  |<-|  (not built yet)   |
           +---+-----------+-------+-------+----+  +------+------+------+
               |           |       |       |              | code | READY
      write row decoder  read row  |   write data         |      |
@@ -27,46 +29,107 @@ gives the calibration logic a 1 and a 0 to read, so that the sense reference can
           | column: 16 cells, precharge,    |
           | write driver, StrongARM         |
           +---------------+-----------------+
-                          | DOUT[15:0]
+                 ^        | DOUT[15:0]
+                 | FBVDD
+          +------+----------+
+          | feedback supply |<-- SLEEP
+          +-----------------+
 ```
 
 ## Results
 
 All figures are from the schematic (no layout is drawn yet), with junction areas and estimated
 wire loads, at the corners of the specification (tt; ss_cold ss 1.62 V -40 C; ff_hot ff 1.98 V
-85 C; sf_cold sf 1.62 V -40 C; fs_hot fs 1.98 V 85 C). They come from the run of `.ci/run` on a
-clean clone of commit 3006946, whose circuits and benches are those described here. Rows with
-mismatch took 16 fixed seeds.
+85 C; sf_cold sf 1.62 V -40 C; fs_hot fs 1.98 V 85 C; sf is the kit's section with fast NMOS and
+slow PMOS). Rows with mismatch take 16 fixed seeds, and the keeper row 48 cells at each of two
+seeds. A negative drop is a 1 that ends above VDD. The figures come from one run of `.ci/run` on a
+clean clone of commit 83b5286, with an empty HOME, except where a mark says otherwise:
 
-| Row | Limit | Worst figure | Where | Status |
+- (a) from that run, but from the seeds it had finished when this was written;
+- (b) from `signoff sim signoff/arbor_hold.toml BENCH --corner CORNER` runs on the circuits of
+  commit 83b5286 while it was designed, because that run had not reached the bench yet;
+- (c) not yet run on these circuits.
+
+
+| Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Status |
+|---|---|---|---|---|---|---|---|
+| function_typical, function_corners (bits) | 512 | 512 | 512 | 512 | 512 | 512 | met |
+| read_access (ns) | 8 | 2.35 | 3.81 | 1.79 | 3.49 | 2.06 | met |
+| write_zero (mV) | 100 | 0.06 | -1.4 | 0.15 | 0.43 | 0.26 | met |
+| write_one (mV, drop) | 150 | -95 | -7.6 | -97 | 50 | -88 | met |
+| hold_zero (mV, worst of 16) | 150 | 0.001 | 0.00002 | 0.20 | 0.00001 | 0.22 | met |
+| hold_one (mV, drop, worst of 16) | 200 | -6.0 | -79 | 0.69 | -75 | 0.17 | met |
+| read_margin (mV, worst of 16) | 100 | | 244 | | | | met |
+| read_margin_precal (mV, reported) | | | 275 at code 8 | | | | reported |
+| active_power (uW) | 500 | 312 | | | | | met |
+| standby_current (uA) | 2 | | | 0.81 (b) | | | met |
+| function_100mhz (bits, stretch) | 512 | (c) | | | | | |
+| hold_zero_1ms, hold_one_1ms (mV, stretch) | 150, 200 | | | 0.12, 0.39 | | | met |
+| ready, model and logic rows | | | | | | | not built |
+
+Own rows, added where the specification's corners do not reach the worst case:
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| keeper_sigmas_sf_hot | at least 5 sigma | 5.26 (b) | sf, 85 C, 1.62 V and 1.98 V, 48 cells at each of 2 seeds |
+| hold_one_sf_hot | 200 mV drop | 15.7 mV | sf, 85 C, 1.62 V and 1.98 V, 16 seeds |
+| hold_one_settled | 200 mV, drop plus its fall over another ms | 0.69 mV (ff_hot) | every corner, 16 seeds |
+| hold_one_settled_sf_hot | 200 mV | 0.69 mV (ff_hot)SF | sf, 85 C, both supplies, 16 seeds |
+| write_zero_wake | 100 mV, a 0 written at the first edge allowed after SLEEP falls | -1.3 mV at ss_cold, 0.43 mV at sf_cold | ss_cold, sf_cold |
+| sae_edge | 0.25 ns, SAE rise at the farthest of 17 amplifiers | 0.17 at sf_cold, 0.18 at ss_cold (b) | every corner |
+| read_dip | half the margin at the strobe, RBL's dip during a decision | 0.007 of the margin at ss_cold, 0 at fs, -40 C, 1.62 V (a) | every corner |
+| read_margin_fs_cold | 100 mV | 299 (a, 8 of 16 seeds) | fs, -40 C, 1.62 V, 16 seeds |
+| read_decisions, read_decisions_fs_cold | 10 of 10 right after calibration | 10 of 10 at every seed (a, 16 seeds at ss_cold, 8 at fs, -40 C) | ss_cold and fs, -40 C, 1.62 V, 16 seeds |
+| standby_wake_read | 128 bits read back after each wake-up | 128 (b) | ff_hot |
+
+The write rows ran at every corner, and the write bench times the assist from copies of the cell:
+the WAL pulse lasts at least 2.7 times FP's rise and the gap to WWL rising at least 2.4 times FP's
+fall at ss_cold and sf_cold (8.2 and 10.1 ns of pulse against 2.7 and 3.7 ns of rise). A write
+therefore ends 12.8 and 14.4 ns after the clock edge at ss_cold and sf_cold, inside a 50 MHz
+cycle, and 4.8 ns after it at tt, which the 100 MHz stretch row needs. The address and data latches stay
+shut while an access is under way.
+
+The bench runs at the corners that the locked ones leave out (fast and fs at 85 C and 1.62 V, sf
+at 85 C at both supplies, res_high_po and the MIM at the section opposite the devices) are in
+doc/crossings.rst. Every row met there too.
+
+### Standby
+
+Standby at ff_hot, after each pattern has been held 200 us with SLEEP high and the clock stopped
+(`signoff sim signoff/arbor_hold.toml standby --corner ff_hot` on the circuits of commit 83b5286):
+
+| Pattern | Macro | Cells | Periphery | FBVDD |
 |---|---|---|---|---|
-| function_typical | 512 bits | 512 bits | tt | met |
-| function_corners | 512 bits | 432 bits | sf_cold (512 at the other four) | open |
-| read_access | 8 ns | 3.62 ns | ss_cold | met |
-| write_zero | 0.1 V | 1.1 mV | ff_hot | met |
-| write_one | 0.15 V | -33 mV (the 1 ends above VDD) | ss_cold | met |
-| hold_zero | 0.15 V | 1.8 mV | ff_hot | met |
-| hold_one | 0.2 V | 0.9 mV | ff_hot | met |
-| hold_one_sf_hot (own) | 0.2 V | 28 mV | sf, 85 C, 1.98 V | met |
-| hold_one_settled (own) | 0.2 V | 7.8 mV | tt | met |
-| hold_one_settled_sf_hot (own) | 0.2 V | 64 mV | sf, 85 C, 1.98 V | met |
-| read_margin | 100 mV | 253 mV | ss_cold | met |
-| read_margin_fs_cold (own) | 100 mV | 198 mV | fs, -40 C, 1.62 V | met |
-| read_margin_precal (reported) | none | 115 mV at code 8 | ss_cold | reported |
-| active_power | 500 uW | 304 uW | tt | met |
-| function_100mhz (stretch) | 512 bits | 512 bits | tt | met |
-| hold_zero_1ms, hold_one_1ms (stretch) | 0.15 V, 0.2 V | 1.1 mV, 0.6 mV | ff_hot | met |
-| standby_current | 2 uA | 175 uA (all ones; 25 uA all zeros) | ff_hot | open |
-| standby_wake_read (own) | 128 bits | 128 bits | ff_hot | met |
-| ready, model and logic rows | | not built | | open |
+| all zeros | 0.808 uA | 0.774 uA | 0.034 uA | 1.567 V |
+| all ones | 0.037 uA | 0.001 uA | 0.035 uA | 1.453 V |
 
-Other figures of that run: the margin at the end of the decision, before the amplifier's reset,
-falls to 38 mV at ss_cold, and the 0 trip of the search lies between codes 19 and 31 there.
-The macro holds 3,489 MOSFETs, 95 res_high_po segments and one MIM capacitor, about 16% over the
-3,000 planned. One macro bench run took 23 to 24 minutes at tt, ss_cold, ff_hot and fs_hot and
-36 minutes at sf_cold, seven runs at once on 8 cores, with about 2.7 to 3.1 GB of resident memory
-each (read from ps during the runs). The simulations of the whole run took 48 minutes.
-`signoff/pending` gives the reason for every open row.
+A stored 0 takes about 3 nA from its write bitline through M1, which sets the figure. The cells'
+share comes from two groups of 16 cells held beside the macro on supplies of their own, and the
+periphery's is the rest. The figure holds the transistor macro alone: the calibration logic, whose
+library leakage at ff_100C_1v95 has a budget of 0.7 uA, is not built yet. FBVDD falls slowly with
+all zeros, because only junctions pull it down, and a DC operating point of the whole array put its
+resting level 0.54 V below VDD at ff_hot.
+
+The first access after SLEEP falls, a write or a read, must wait 80 ns (4 cycles at 50 MHz). FBVDD
+is within 10 mV of VDD at most 0.45 ns after SLEEP falls (write bench, sf_cold), and VREF was within 0.3 mV of its settled
+level at the first read after each wake-up at ff_hot.
+
+No block of the macro is a feedback amplifier or self-biased: FBVDD is set by a diode clamp, not a
+loop, so the specification's stability and start-up checks have nothing to show here.
+
+### Size and run times
+
+The macro holds 3,092 MOSFETs, 95 res_high_po segments and 35 MIM capacitors (3,489 MOSFETs in the
+first cut). In the clean-clone run above, the five macro runs at 50 MHz ran at once and took 40 to
+47 minutes each (a run at tt alone took 21 to 24 minutes and 2.2 GB of resident memory
+while it was designed). Two or three design simulations ran beside that run for its first
+35 minutes. It had not finished when this was written, 66 minutes in: the 16-seed margin runs
+at fs, -40 C, the margin bench at the other corners, the keeper, strobe and standby benches and
+the 100 MHz macro run were still to come. It is well over the 30 minutes that CI aims at, mostly
+because the margin bench now runs 37 times (16 seeds at two corners and every corner once) at
+about 5 minutes a run.
+
+`signoff/pending` gives the reason for every open row and part.
 
 ## Use
 
@@ -74,9 +137,13 @@ The macro bench at the typical corner, the main job:
 
     make netlist && signoff sim signoff/arbor_hold.toml macro --corner tt
 
-The tests:
+The tests, which check every measurement include on small decks of known waveforms:
 
     make test
+
+The crossing runs of doc/crossings.rst, outside CI:
+
+    make crossings
 
 `make signoff` runs the whole sign-off, as CI does. The project needs the `signoff` command on the
 machine, which holds every figure to the specification. Only a run whose last line reads
