@@ -141,7 +141,8 @@ Second reading
      - The margin bench takes its strobe from the control's own chain. Own row on the fs section at
        -40 C and 1.62 V.
      - read_margin_fs_cold, 16 samples. In the run that the README's results come from, the case
-       held in direction but not in size: 198 mV at fs, -40 C against 253 mV at ss_cold.
+       held for the first cut (198 mV at fs, -40 C against 253 mV at ss_cold) but not for the
+       sampled amplifier (299 mV at fs, -40 C over 8 seeds against 244 mV at ss_cold).
 
 Review of the standby change
 ----------------------------
