@@ -74,7 +74,7 @@ Own rows, added where the specification's corners do not reach the worst case:
 | keeper_sigmas_sf_hot | at least 5 sigma | 5.26 (b) | sf, 85 C, 1.62 V and 1.98 V, 48 cells at each of 2 seeds |
 | hold_one_sf_hot | 200 mV drop | 15.7 mV | sf, 85 C, 1.62 V and 1.98 V, 16 seeds |
 | hold_one_settled | 200 mV, drop plus its fall over another ms | 0.69 mV (ff_hot) | every corner, 16 seeds |
-| hold_one_settled_sf_hot | 200 mV | 0.69 mV (ff_hot)SF | sf, 85 C, both supplies, 16 seeds |
+| hold_one_settled_sf_hot | 200 mV | 61 mV | sf, 85 C, both supplies, 16 seeds |
 | write_zero_wake | 100 mV, a 0 written at the first edge allowed after SLEEP falls | -1.3 mV at ss_cold, 0.43 mV at sf_cold | ss_cold, sf_cold |
 | sae_edge | 0.25 ns, SAE rise at the farthest of 17 amplifiers | 0.17 at sf_cold, 0.18 at ss_cold (b) | every corner |
 | read_dip | half the margin at the strobe, RBL's dip during a decision | 0.007 of the margin at ss_cold, 0 at fs, -40 C, 1.62 V (a) | every corner |
