@@ -45,10 +45,8 @@ slow PMOS). Rows with mismatch take 16 fixed seeds, and the keeper row 48 cells 
 seeds. A negative drop is a 1 that ends above VDD. The figures come from one run of `.ci/run` on a
 clean clone of commit 83b5286, with an empty HOME, except where a mark says otherwise:
 
-- (a) from that run, but from the seeds it had finished when this was written;
-- (b) from `signoff sim signoff/arbor_hold.toml BENCH --corner CORNER` runs on the circuits of
-  commit 83b5286 while it was designed, because that run had not reached the bench yet;
-- (c) not yet run on these circuits.
+- (a) from that run, but from the runs it had finished when this was written (the margin bench
+  at the five corners was still running).
 
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Status |
@@ -62,8 +60,8 @@ clean clone of commit 83b5286, with an empty HOME, except where a mark says othe
 | read_margin (mV, worst of 16) | 100 | | 244 | | | | met |
 | read_margin_precal (mV, reported) | | | 275 at code 8 | | | | reported |
 | active_power (uW) | 500 | 312 | | | | | met |
-| standby_current (uA) | 2 | | | 0.81 (b) | | | met |
-| function_100mhz (bits, stretch) | 512 | (c) | | | | | |
+| standby_current (uA) | 2 | | | 0.81 | | | met |
+| function_100mhz (bits, stretch) | 512 | 512 | | | | | met |
 | hold_zero_1ms, hold_one_1ms (mV, stretch) | 150, 200 | | | 0.12, 0.39 | | | met |
 | ready, model and logic rows | | | | | | | not built |
 
@@ -71,16 +69,16 @@ Own rows, added where the specification's corners do not reach the worst case:
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| keeper_sigmas_sf_hot | at least 5 sigma | 5.26 (b) | sf, 85 C, 1.62 V and 1.98 V, 48 cells at each of 2 seeds |
+| keeper_sigmas_sf_hot | at least 5 sigma | 5.26 (sf, 85 C, 1.98 V, seed 2) | sf, 85 C, 1.62 V and 1.98 V, 48 cells at each of 2 seeds |
 | hold_one_sf_hot | 200 mV drop | 15.7 mV | sf, 85 C, 1.62 V and 1.98 V, 16 seeds |
 | hold_one_settled | 200 mV, drop plus its fall over another ms | 0.69 mV (ff_hot) | every corner, 16 seeds |
 | hold_one_settled_sf_hot | 200 mV | 61 mV | sf, 85 C, both supplies, 16 seeds |
 | write_zero_wake | 100 mV, a 0 written at the first edge allowed after SLEEP falls | -1.3 mV at ss_cold, 0.43 mV at sf_cold | ss_cold, sf_cold |
-| sae_edge | 0.25 ns, SAE rise at the farthest of 17 amplifiers | 0.17 at sf_cold, 0.18 at ss_cold (b) | every corner |
-| read_dip | half the margin at the strobe, RBL's dip during a decision | 0.007 of the margin at ss_cold, 0 at fs, -40 C, 1.62 V (a) | every corner |
-| read_margin_fs_cold | 100 mV | 299 (a, 8 of 16 seeds) | fs, -40 C, 1.62 V, 16 seeds |
-| read_decisions, read_decisions_fs_cold | 10 of 10 right after calibration | 10 of 10 at every seed (a, 16 seeds at ss_cold, 8 at fs, -40 C) | ss_cold and fs, -40 C, 1.62 V, 16 seeds |
-| standby_wake_read | 128 bits read back after each wake-up | 128 (b) | ff_hot |
+| sae_edge | 0.25 ns, SAE rise at the farthest of 17 amplifiers | 0.18 ns (ss_cold), 0.17 ns at sf_cold | every corner |
+| read_dip | half the margin at the strobe, RBL's dip during a decision | 0.007 of the margin at ss_cold, 16 seeds; 0 at fs, -40 C, 16 seeds (a) | every corner |
+| read_margin_fs_cold | 100 mV | 299 | fs, -40 C, 1.62 V, 16 seeds |
+| read_decisions, read_decisions_fs_cold | 10 of 10 right after calibration | 10 of 10 at every seed | ss_cold and fs, -40 C, 1.62 V, 16 seeds |
+| standby_wake_read | 128 bits read back after each wake-up | 128 | ff_hot |
 
 The write rows ran at every corner, and the write bench times the assist from copies of the cell:
 the WAL pulse lasts at least 2.7 times FP's rise and the gap to WWL rising at least 2.4 times FP's
@@ -96,7 +94,8 @@ doc/crossings.rst. Every row met there too.
 ### Standby
 
 Standby at ff_hot, after each pattern has been held 200 us with SLEEP high and the clock stopped
-(`signoff sim signoff/arbor_hold.toml standby --corner ff_hot` on the circuits of commit 83b5286):
+(the clean-clone run's macro figures; the shares and FBVDD from `signoff sim
+signoff/arbor_hold.toml standby --corner ff_hot` on the same circuits, which gave the same total):
 
 | Pattern | Macro | Cells | Periphery | FBVDD |
 |---|---|---|---|---|
@@ -123,9 +122,8 @@ The macro holds 3,092 MOSFETs, 95 res_high_po segments and 35 MIM capacitors (3,
 first cut). In the clean-clone run above, the five macro runs at 50 MHz ran at once and took 40 to
 47 minutes each (a run at tt alone took 21 to 24 minutes and 2.2 GB of resident memory
 while it was designed). Two or three design simulations ran beside that run for its first
-35 minutes. It had not finished when this was written, 66 minutes in: the 16-seed margin runs
-at fs, -40 C, the margin bench at the other corners, the keeper, strobe and standby benches and
-the 100 MHz macro run were still to come. It is well over the 30 minutes that CI aims at, mostly
+35 minutes. It had not finished when this was written, 77 minutes in, with the margin bench at
+the five corners still to run. It is well over the 30 minutes that CI aims at, mostly
 because the margin bench now runs 37 times (16 seeds at two corners and every corner once) at
 about 5 minutes a run.
 
