@@ -94,8 +94,7 @@ doc/crossings.rst. Every row met there too.
 ### Standby
 
 Standby at ff_hot, after each pattern has been held 200 us with SLEEP high and the clock stopped
-(the clean-clone run's macro figures; the shares and FBVDD from `signoff sim
-signoff/arbor_hold.toml standby --corner ff_hot` on the same circuits, which gave the same total):
+(clean-clone run):
 
 | Pattern | Macro | Cells | Periphery | FBVDD |
 |---|---|---|---|---|
