@@ -8,6 +8,6 @@ the feedback supply FBVDD, which a pfet header holds at VDD while SLEEP is low a
 near 0.5 V below VDD while SLEEP is high, clamped by a small nfet diode from VDD. M3 of a stored 1
 then sees its gate about 0.5 V above its source and leaks picoamperes. M1 became 1.4/0.18 in two
 fingers, which passes about 3 nA into a stored 0 at ff_hot against 52 nA at 1/0.15, and still
-keeps a 1 more than 5 sigma above M5's leakage at kit sf, 85 C. The standby bench at ff_hot
-(`signoff sim standby --corner ff_hot`, working tree of commit 83b5286) drew 0.81 uA with all
-zeros and 0.04 uA with all ones.
+keeps a 1 more than 5 sigma above M5's leakage at kit sf, 85 C. The standby bench at ff_hot, in the
+clean-clone run of `.ci/run` on commit 83b5286, drew 0.81 uA with all zeros and 0.04 uA with all
+ones.
