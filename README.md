@@ -43,10 +43,9 @@ wire loads, at the corners of the specification (tt; ss_cold ss 1.62 V -40 C; ff
 85 C; sf_cold sf 1.62 V -40 C; fs_hot fs 1.98 V 85 C; sf is the kit's section with fast NMOS and
 slow PMOS). Rows with mismatch take 16 fixed seeds, and the keeper row 48 cells at each of two
 seeds. A negative drop is a 1 that ends above VDD. The figures come from one run of `.ci/run` on a
-clean clone of commit 83b5286, with an empty HOME, except where a mark says otherwise:
-
-- (a) from that run, but from the runs it had finished when this was written (the margin bench
-  at the five corners was still running).
+clean clone of commit 83b5286, with an empty HOME. That run ended SIGNOFF FAIL on one item
+alone: the pending row of function_corners, which it had met at every corner and which is now
+removed. Every other item was met or is open in `signoff/pending`.
 
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Status |
@@ -75,7 +74,7 @@ Own rows, added where the specification's corners do not reach the worst case:
 | hold_one_settled_sf_hot | 200 mV | 61 mV | sf, 85 C, both supplies, 16 seeds |
 | write_zero_wake | 100 mV, a 0 written at the first edge allowed after SLEEP falls | -1.3 mV at ss_cold, 0.43 mV at sf_cold | ss_cold, sf_cold |
 | sae_edge | 0.25 ns, SAE rise at the farthest of 17 amplifiers | 0.18 ns (ss_cold), 0.17 ns at sf_cold | every corner |
-| read_dip | half the margin at the strobe, RBL's dip during a decision | 0.007 of the margin at ss_cold, 16 seeds; 0 at fs, -40 C, 16 seeds (a) | every corner |
+| read_dip | half the margin at the strobe, RBL's dip during a decision | 0.29 of the margin (sf_cold) | every corner |
 | read_margin_fs_cold | 100 mV | 299 | fs, -40 C, 1.62 V, 16 seeds |
 | read_decisions, read_decisions_fs_cold | 10 of 10 right after calibration | 10 of 10 at every seed | ss_cold and fs, -40 C, 1.62 V, 16 seeds |
 | standby_wake_read | 128 bits read back after each wake-up | 128 | ff_hot |
@@ -121,10 +120,9 @@ The macro holds 3,092 MOSFETs, 95 res_high_po segments and 35 MIM capacitors (3,
 first cut). In the clean-clone run above, the five macro runs at 50 MHz ran at once and took 40 to
 47 minutes each (a run at tt alone took 21 to 24 minutes and 2.2 GB of resident memory
 while it was designed). Two or three design simulations ran beside that run for its first
-35 minutes. It had not finished when this was written, 77 minutes in, with the margin bench at
-the five corners still to run. It is well over the 30 minutes that CI aims at, mostly
-because the margin bench now runs 37 times (16 seeds at two corners and every corner once) at
-about 5 minutes a run.
+35 minutes. The whole of `.ci/run` took 83 minutes (1:22:59) on 8 cores, over the 75 minutes
+allowed and well over the 30 that CI aims at, mostly because the margin bench now runs 37 times
+(16 seeds at two corners and every corner once) at about 5 minutes a run.
 
 `signoff/pending` gives the reason for every open row and part.
 
