@@ -86,6 +86,10 @@ therefore ends 12.8 and 14.4 ns after the clock edge at ss_cold and sf_cold, ins
 cycle, and 4.8 ns after it at tt, which the 100 MHz stretch row needs. The address and data latches stay
 shut while an access is under way.
 
+VREF stood up to 7.1 mV from its settled level at the read bench's strobes at ff_hot and fs_hot,
+against a budget of 5 mV, because the amplifiers' sampling switches inject charge as SAE rises.
+1 ns before the strobe it was within 0.2 mV (a run of the fs_hot deck with one more measure).
+
 The bench runs at the corners that the locked ones leave out (fast and fs at 85 C and 1.62 V, sf
 at 85 C at both supplies, res_high_po and the MIM at the section opposite the devices) are in
 doc/crossings.rst. Every row met there too.
