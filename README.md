@@ -43,9 +43,10 @@ wire loads, at the corners of the specification (tt; ss_cold ss 1.62 V -40 C; ff
 85 C; sf_cold sf 1.62 V -40 C; fs_hot fs 1.98 V 85 C; sf is the kit's section with fast NMOS and
 slow PMOS). Rows with mismatch take 16 fixed seeds, and the keeper row 48 cells at each of two
 seeds. A negative drop is a 1 that ends above VDD. The figures come from one run of `.ci/run` on a
-clean clone of commit 7af7fca, with an empty HOME, which ended SIGNOFF OPEN: every row was met or
+clean clone of commit 482dfb6, with an empty HOME, which ended SIGNOFF OPEN: every row was met or
 is open in `signoff/pending`, and tcltest passed 94 of 94. Its circuits and benches are those of
-commit 83b5286, whose clean-clone run gave the same figures.
+commit 83b5286, whose clean-clone run gave the same figures. The one change since is that the
+sign-off now judges hold_one_settled at every corner, where it judged it at tt alone.
 
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Status |
@@ -121,13 +122,14 @@ loop, so the specification's stability and start-up checks have nothing to show 
 ### Size and run times
 
 The macro holds 3,092 MOSFETs, 95 res_high_po segments and 35 MIM capacitors (3,489 MOSFETs in the
-first cut). In the clean-clone run of 7af7fca, with nothing else on the machine, the five macro runs
-at 50 MHz ran at once and took 22 to 24 minutes each, 30 at sf_cold; the 100 MHz run took 21
+first cut). In the clean-clone run of 482dfb6, with nothing else on the machine, the five macro runs
+at 50 MHz ran at once and took 20 to 21 minutes each, 28 at sf_cold; the 100 MHz run took 21
 minutes. Each held 2.2 GB of resident memory (read from `ps` every 20 s during the run). The whole
-of `.ci/run` took 58 minutes (3,457 s) on 8 cores, inside the 75 minutes left beside the startup
-bench and the extracted column to come, though over the 30 that CI aims at. The landing run of CI
-for the same commit took 3,552 s. The margin bench runs 37 times (16 seeds at two corners and every
-corner once) at about 5 minutes a run, and is the next thing to shorten.
+of `.ci/run` took 54 minutes (3,256 s) on 8 cores, inside the 75 minutes that leave room for the
+startup bench and the extracted column, though over the 30 that CI aims at. An earlier clean-clone
+run of 7af7fca took 3,457 s, and the landing run of CI for that commit 3,552 s. The margin bench
+runs 37 times (16 seeds at two corners and every corner once) at about 5 minutes a run, and is the
+next thing to shorten.
 
 `signoff/pending` gives the reason for every open row and part.
 
