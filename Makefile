@@ -3,10 +3,11 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 JOBS ?= 7
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist test signoff macro crossings clean
+.PHONY: all netlist layout png test signoff macro crossings clean
 
-all: netlist
+all: netlist layout
 
 netlist: $(NETLISTS)
 
@@ -16,13 +17,26 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) -o $(@D) -N $(@F) $<
 	@test -s $@
 
+# LAYOUT
+# Magic writes the column's .mag files and its GDS into build/layout.
+layout: build/layout/column.gds
+
+build/layout/column.gds: $(wildcard layout/*.tcl)
+	@rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && $(MAGIC) ../../layout/column.tcl < /dev/null > column.log 2>&1
+	@test -s $@
+
+# The PNG in doc/ is committed, so it is remade by hand after the layout changes.
+png: build/layout/column.gds
+	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=doc/column.png -rd width=1400
+
 test:
 	tclsh tests/all.tcl
 
-signoff: netlist
+signoff: netlist layout
 	signoff run signoff/arbor_hold.toml -j $(JOBS)
 
-macro: netlist
+macro: netlist layout
 	signoff sim signoff/arbor_hold.toml macro --corner tt
 
 # CROSSINGS

@@ -106,24 +106,25 @@ rsleep SLEEP_S SLEEP 500
 .param vref_start={vdd*(64+ref_code)/96}
 .ic v(xdut.vref)={vref_start}
 * The amplifiers' sampling capacitors start there too, and at VDD on the bitline side. From 0 V
-* the 17 of them pulled VREF 7.7 mV short of its level at the first read at sf_cold.
-.ic v(xdut.xarr.xcol0.xsa.sample_ref)={vref_start} v(xdut.xarr.xcol1.xsa.sample_ref)={vref_start}
-+ v(xdut.xarr.xcol2.xsa.sample_ref)={vref_start} v(xdut.xarr.xcol3.xsa.sample_ref)={vref_start}
-+ v(xdut.xarr.xcol4.xsa.sample_ref)={vref_start} v(xdut.xarr.xcol5.xsa.sample_ref)={vref_start}
-+ v(xdut.xarr.xcol6.xsa.sample_ref)={vref_start} v(xdut.xarr.xcol7.xsa.sample_ref)={vref_start}
-+ v(xdut.xarr.xcol8.xsa.sample_ref)={vref_start} v(xdut.xarr.xcol9.xsa.sample_ref)={vref_start}
-+ v(xdut.xarr.xcol10.xsa.sample_ref)={vref_start} v(xdut.xarr.xcol11.xsa.sample_ref)={vref_start}
-+ v(xdut.xarr.xcol12.xsa.sample_ref)={vref_start} v(xdut.xarr.xcol13.xsa.sample_ref)={vref_start}
-+ v(xdut.xarr.xcol14.xsa.sample_ref)={vref_start} v(xdut.xarr.xcol15.xsa.sample_ref)={vref_start}
-+ v(xdut.xarr.xrep.xsa.sample_ref)={vref_start} v(xdut.xarr.xcol0.xsa.sample_rbl)={vdd}
-+ v(xdut.xarr.xcol1.xsa.sample_rbl)={vdd} v(xdut.xarr.xcol2.xsa.sample_rbl)={vdd}
-+ v(xdut.xarr.xcol3.xsa.sample_rbl)={vdd} v(xdut.xarr.xcol4.xsa.sample_rbl)={vdd}
-+ v(xdut.xarr.xcol5.xsa.sample_rbl)={vdd} v(xdut.xarr.xcol6.xsa.sample_rbl)={vdd}
-+ v(xdut.xarr.xcol7.xsa.sample_rbl)={vdd} v(xdut.xarr.xcol8.xsa.sample_rbl)={vdd}
-+ v(xdut.xarr.xcol9.xsa.sample_rbl)={vdd} v(xdut.xarr.xcol10.xsa.sample_rbl)={vdd}
-+ v(xdut.xarr.xcol11.xsa.sample_rbl)={vdd} v(xdut.xarr.xcol12.xsa.sample_rbl)={vdd}
-+ v(xdut.xarr.xcol13.xsa.sample_rbl)={vdd} v(xdut.xarr.xcol14.xsa.sample_rbl)={vdd}
-+ v(xdut.xarr.xcol15.xsa.sample_rbl)={vdd} v(xdut.xarr.xrep.xsa.sample_rbl)={vdd}
+* the 17 of them pulled VREF 7.7 mV short of its level at the first read at sf_cold. The columns
+* are the extracted layout, whose inner nets are flat (xsa_sample_ref).
+.ic v(xdut.xarr.xcol0.xsa_sample_ref)={vref_start} v(xdut.xarr.xcol1.xsa_sample_ref)={vref_start}
++ v(xdut.xarr.xcol2.xsa_sample_ref)={vref_start} v(xdut.xarr.xcol3.xsa_sample_ref)={vref_start}
++ v(xdut.xarr.xcol4.xsa_sample_ref)={vref_start} v(xdut.xarr.xcol5.xsa_sample_ref)={vref_start}
++ v(xdut.xarr.xcol6.xsa_sample_ref)={vref_start} v(xdut.xarr.xcol7.xsa_sample_ref)={vref_start}
++ v(xdut.xarr.xcol8.xsa_sample_ref)={vref_start} v(xdut.xarr.xcol9.xsa_sample_ref)={vref_start}
++ v(xdut.xarr.xcol10.xsa_sample_ref)={vref_start} v(xdut.xarr.xcol11.xsa_sample_ref)={vref_start}
++ v(xdut.xarr.xcol12.xsa_sample_ref)={vref_start} v(xdut.xarr.xcol13.xsa_sample_ref)={vref_start}
++ v(xdut.xarr.xcol14.xsa_sample_ref)={vref_start} v(xdut.xarr.xcol15.xsa_sample_ref)={vref_start}
++ v(xdut.xarr.xrep.xsa_sample_ref)={vref_start} v(xdut.xarr.xcol0.xsa_sample_rbl)={vdd}
++ v(xdut.xarr.xcol1.xsa_sample_rbl)={vdd} v(xdut.xarr.xcol2.xsa_sample_rbl)={vdd}
++ v(xdut.xarr.xcol3.xsa_sample_rbl)={vdd} v(xdut.xarr.xcol4.xsa_sample_rbl)={vdd}
++ v(xdut.xarr.xcol5.xsa_sample_rbl)={vdd} v(xdut.xarr.xcol6.xsa_sample_rbl)={vdd}
++ v(xdut.xarr.xcol7.xsa_sample_rbl)={vdd} v(xdut.xarr.xcol8.xsa_sample_rbl)={vdd}
++ v(xdut.xarr.xcol9.xsa_sample_rbl)={vdd} v(xdut.xarr.xcol10.xsa_sample_rbl)={vdd}
++ v(xdut.xarr.xcol11.xsa_sample_rbl)={vdd} v(xdut.xarr.xcol12.xsa_sample_rbl)={vdd}
++ v(xdut.xarr.xcol13.xsa_sample_rbl)={vdd} v(xdut.xarr.xcol14.xsa_sample_rbl)={vdd}
++ v(xdut.xarr.xcol15.xsa_sample_rbl)={vdd} v(xdut.xarr.xrep.xsa_sample_rbl)={vdd}
 * The write rows and FBVDD start high, so that every cell starts as a clean 0. With the rows at
 * 0 V the cells' write devices charged every node to about 0.95 V, where the sensing inverters
 * conducted 3 uA each until their rows were written.

@@ -25,9 +25,4 @@ xcell15 WWL15 WAL15 WBL RWL15 RBL FBVDD VDD VSS bitcell
 xpre PRE_N RBL VDD VSS precharge
 xdrv D WEN WBL VDD VSS write_driver
 xsa RBL VREF SAE Q QB VDD VSS sense_amp
-
-* ESTIMATED WIRE LOADS
-* Bitlines run 16 cells of 2.7 um plus 12 um of periphery on met2 at about 0.15 fF/um.
-cwbl WBL VSS 8f
-crbl RBL VSS 8f
 .ends column

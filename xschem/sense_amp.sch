@@ -5,16 +5,16 @@ V {}
 S {}
 E {}
 T {tail, wider is faster but kicks the sampled inputs harder} 50 560 0 0 0.2 0.2 {}
-T {input pair, area for the offset sigma} -250 360 0 0 0.2 0.2 {}
-T {matches M2} 350 360 0 0 0.2 0.2 {}
-T {L=0.3 for matching} -250 160 0 0 0.2 0.2 {}
-T {matches M4} 350 160 0 0 0.2 0.2 {}
-T {short for regeneration speed at ss cold} -250 -40 0 0 0.2 0.2 {}
-T {matches M6} 350 -40 0 0 0.2 0.2 {}
-T {reset, small to keep OUT light} -550 -40 0 0 0.2 0.2 {}
-T {matches M8} 650 -40 0 0 0.2 0.2 {}
-T {inner reset, clears the last decision} -550 160 0 0 0.2 0.2 {}
-T {matches M10} 650 160 0 0 0.2 0.2 {}
+T {input pair, area for the offset sigma, drawn as two fingers each, interdigitated ABBA with end dummies. The SAMPLE gate tracks swap over at the axis and run clear of SAE} -250 360 0 0 0.2 0.2 {}
+T {matches M2 in its ABBA row} 350 360 0 0 0.2 0.2 {}
+T {L=0.3 for matching, drawn as two fingers each, interdigitated ABBA with end dummies} -250 160 0 0 0.2 0.2 {}
+T {matches M4 in its ABBA row} 350 160 0 0 0.2 0.2 {}
+T {short for regeneration speed at ss cold, drawn as two fingers each, interdigitated ABBA with end dummies} -250 -40 0 0 0.2 0.2 {}
+T {matches M6 in its ABBA row} 350 -40 0 0 0.2 0.2 {}
+T {reset, small to keep OUT light, one finger mirrored about the axis with M9, dummies at the row ends} -550 -40 0 0 0.2 0.2 {}
+T {matches M8 as its mirror image} 650 -40 0 0 0.2 0.2 {}
+T {inner reset, clears the last decision, one finger mirrored about the axis next to M11, dummies at the row ends} -550 160 0 0 0.2 0.2 {}
+T {matches M10 as its mirror image} 650 160 0 0 0.2 0.2 {}
 T {minimum width, a wider gate gives hysteresis. L=0.18 for leakage} 1050 -40 0 0 0.2 0.2 {}
 T {hold only, L=0.25 for leakage} 1350 -40 0 0 0.2 0.2 {}
 T {stack drives buf_2 and wire} 1050 160 0 0 0.2 0.2 {}
@@ -23,10 +23,10 @@ T {mirror of Q side} 1750 -40 0 0 0.2 0.2 {}
 T {mirror of Q side} 2050 -40 0 0 0.2 0.2 {}
 T {mirror of Q side} 1750 160 0 0 0.2 0.2 {}
 T {mirror of Q side} 1750 360 0 0 0.2 0.2 {}
-T {minimum switch, opens as SAE rises, so the kick of the input pair stays off the bitline} -850 360 0 0 0.2 0.2 {}
-T {matches M20} 950 360 0 0 0.2 0.2 {}
-T {8 fF keeps the input gate from following the tail down; equal on both sides, so the kick is common} -850 560 0 0 0.2 0.2 {}
-T {matches C1} 950 560 0 0 0.2 0.2 {}
+T {minimum switch, opens as SAE rises, so the kick of the input pair stays off the bitline. Mirrored with M21, a dummy outside each} -850 360 0 0 0.2 0.2 {}
+T {matches M20 as its mirror image} 950 360 0 0 0.2 0.2 {}
+T {8 fF keeps the input gate from following the tail down; equal on both sides, so the kick is common. Mirrored with C2, same orientation} -850 560 0 0 0.2 0.2 {}
+T {matches C1 as its mirror image} 950 560 0 0 0.2 0.2 {}
 C {ipin.sym} -600 -400 0 0 {name=p1 lab=RBL}
 C {ipin.sym} -600 -340 0 0 {name=p2 lab=VREF}
 C {ipin.sym} -600 -280 0 0 {name=p3 lab=SAE}
