@@ -5,7 +5,7 @@ arbor-hold macro, checkerboard and its inverse, write and read alternating
 .param fclk_mhz=50
 .param tclk={1e-6/fclk_mhz}
 .param tedge=200p
-.param ref_code=8
+.param ref_code=19
 
 * MACRO
 xdut VDD 0 CLK ADDR0 ADDR1 ADDR2 ADDR3 WE RE

@@ -6,7 +6,7 @@ arbor-hold read access, clock to output through the control, read decoder and co
 
 .param tclk=20n
 .param tedge=200p
-.param ref_code=8
+.param ref_code=19
 .param twait=80n
 
 * CIRCUIT

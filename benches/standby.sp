@@ -6,7 +6,7 @@ arbor-hold standby, whole macro holding all zeros and then all ones with SLEEP h
 .param tedge=200p
 .param hold_us=200
 .param wake_cycles=4
-.param ref_code=8
+.param ref_code=19
 * Starts of the two sleeps, and the ends of SLEEP's falls
 .param sleep1={17*tclk}
 .param wake1={sleep1+hold_us*1u}
