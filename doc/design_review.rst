@@ -5,7 +5,8 @@ Before any design work the plan was reviewed from the requirements and the plan 
 concrete cases by hand and with single-device runs in the kit (cases 1 to 12). A second reading of
 the plan and the specification added four more, none of which was simulated when it was raised.
 When the first cut drew 175 uA in standby, the change to the cell and the feedback supply was
-reviewed again (cases 13 to 20, numbered as in the plan). Each table keeps the failing case, how
+reviewed again (cases 13 to 20, numbered as in the plan). Cases 21 to 23 came from the extracted
+layout of the drawn column. Each table keeps the failing case, how
 much it mattered, the fix taken and the bench or run that shows it now.
 
 Severity is *blocks* where the case, left alone, misses a limit of the specification, and *costs*
@@ -226,3 +227,33 @@ at tt and sf_cold.
      - costs
      - Gear integration for every simulation of the sign-off.
      - Every bench; the README's figures come from a run with it.
+   * - 21
+     - In the first drawn amplifier SAMPLE_REF coupled 571 aF to SAE and SAMPLE_RBL 290 aF, about
+       35 mV of offset as SAE rises.
+     - costs
+     - Tail track between SAE and the sampled tracks, which swap over at the axis (321 and
+       293 aF).
+     - read_margin, read_decisions and read_margin_fs_cold with 16 seeds on the extracted column.
+   * - 22
+     - That reordering put the sampled tracks 884 aF apart, and the 1's trip moved from code 4 to
+       codes 7 to 11. At code 8 on the REF pins the macro read 264 of 512 bits at tt.
+     - blocks
+     - The REF pins carry code 19, the middle of the window, wherever calibration is bypassed. A
+       shield between the sampled tracks is not drawn yet.
+     - function_typical, function_corners, read_access and standby_wake_read on the extracted
+       column.
+   * - 23
+     - The extracted bitlines carry 22 fF (RBL) and 29 fF (WBL) of wire against the 8 fF
+       estimated, since the cell tile is 6.85 um tall.
+     - costs
+     - None. Read access rose from 3.81 to 4.03 ns at ss_cold (clean-clone run of 835f74f), against
+       8 ns.
+     - read_access, the write rows and function_corners on the extracted column.
+   * - 24
+     - After the all-zeros sleep at ff_hot, the first read on the extracted column, at code 19,
+       returned all ones (112 of 128 bits). The other seven reads were right, and VREF was
+       within 4 uV of its level.
+     - blocks
+     - Not fixed. The likely cause, a bitline not yet restored against the higher VREF, is not yet
+       confirmed by a run with the bitlines saved.
+     - standby_wake_read, open in the pending list.
