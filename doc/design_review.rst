@@ -254,6 +254,6 @@ at tt and sf_cold.
        returned all ones (112 of 128 bits). The other seven reads were right, and VREF was
        within 4 uV of its level.
      - blocks
-     - Not fixed. The likely cause, a bitline not yet restored against the higher VREF, is not yet
-       confirmed by a run with the bitlines saved.
+     - Not fixed. A rerun with the nodes saved read the word right with RBL fully restored, so the
+       first decision after the sleep is marginal. Its cause is not found yet.
      - standby_wake_read, open in the pending list.
