@@ -99,7 +99,8 @@ against a budget of 5 mV, because the amplifiers' sampling switches inject charg
 
 The bench runs at the corners that the locked ones leave out (fast and fs at 85 C and 1.62 V, sf
 at 85 C at both supplies, res_high_po and the MIM at the section opposite the devices) are in
-doc/crossings.rst. Every row met there too.
+doc/crossings.rst. Every row met there too, on the schematic column, before the layout; they
+have not been rerun on the extracted column.
 
 ### Standby
 
@@ -165,8 +166,10 @@ The picture is made by `scripts/layout_png.py` (`make png`).
 
 The amplifier's input pair and both cross-coupled pairs are drawn as two fingers each,
 interdigitated ABBA with dummies at the row ends, and the two halves mirror each other about the
-column's axis. The sampled nodes couple 321 and 293 aF to SAE, and RBL and VREF 31 and 32 aF.
-The extracted bitlines carry 22 fF (RBL) and 29 fF (WBL) of wire, about three times the 8 fF that
+column's axis. In the extraction of the layout of df98c2f, which 835f74f keeps, the sampled nodes couple 321 and
+293 aF to SAE, and RBL and VREF 31 and 32 aF.
+The extracted bitlines carry about 22 fF (RBL) and 29 fF (WBL) of wire (`signoff extract` of the
+column before the amplifier's tracks were reordered), about three times the 8 fF that
 the schematic estimated, because the tile keeps its devices 0.75 um inside both edges so that any
 tile edge can end the stack.
 
