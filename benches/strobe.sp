@@ -9,11 +9,11 @@ arbor-hold strobe, control into the SAE wire and the 17 amplifiers of the macro
 .param ref_code=16
 
 * CONTROL AND ROW
-xctl CLK SLEEP WE RE A0 A1 A2 A3
+xctl CLK SLEEP VDD VDD WE RE A0 A1 A2 A3
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ RA0 RA1 RA2 RA3
-+ DX0 DX1 DX2 DX3 DX4 DX5 DX6 DX7 DX8 DX9 DX10 DX11 DX12 DX13 DX14 DX15
-+ WEN WWL_EN WAL_EN RWL_EN PRE_N SAE LADDER_EN FBVDD VDD 0 control
++ 0 0 0 0 RA0 RA1 RA2 RA3
++ DX0 DX1 DX2 DX3 DX4 DX5 DX6 DX7 DX8 DX9 DX10 DX11 DX12 DX13 DX14 DX15 DR
++ WEN WWL_EN WAL_EN RWL_EN PRE_N SAE LADDER_EN CLEAR_N FBVDD VDD 0 control
 xrdec RA0 RA1 RA2 RA3 RWL_EN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VDD 0 row_decoder
 vdd VDD 0 {vdd}
 xfb SLEEP FBVDD VDD 0 feedback_supply

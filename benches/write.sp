@@ -13,13 +13,13 @@ arbor-hold write, one column with its control, write decoder and write assist
 * 15 ns, and the first access, on the first edge at least 80 ns later (100 ns), writes 0 into the
 * row. Row 5 is then written 1, 0 over the 1, and 1 over the 0. The read side rests at its hold
 * levels.
-xctl CLK SLEEP WE RE A0 A1 A2 A3
+xctl CLK SLEEP VDD VDD WE RE A0 A1 A2 A3
 + D_IN 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ RA0 RA1 RA2 RA3
-+ D DX0 DX1 DX2 DX3 DX4 DX5 DX6 DX7 DX8 DX9 DX10 DX11 DX12 DX13 DX14
-+ WEN WWL_EN WAL_EN RWL_EN PRE_N SAE LADDER_EN FBVDD VDD 0 control
++ 0 0 0 0 RA0 RA1 RA2 RA3
++ D DX0 DX1 DX2 DX3 DX4 DX5 DX6 DX7 DX8 DX9 DX10 DX11 DX12 DX13 DX14 DR
++ WEN WWL_EN WAL_EN RWL_EN PRE_N SAE LADDER_EN CLEAR_N FBVDD VDD 0 control
 xwdec RA0 RA1 RA2 RA3 WWL_EN WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDD 0 row_decoder
-xwal WAL_EN WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
+xwal WAL_EN CLEAR_N WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + WAL0 WAL1 WAL2 WAL3 WAL4 WAL5 WAL6 WAL7 WAL8 WAL9 WAL10 WAL11 WAL12 WAL13 WAL14 WAL15 VDD 0 write_assist
 xcol WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + WAL0 WAL1 WAL2 WAL3 WAL4 WAL5 WAL6 WAL7 WAL8 WAL9 WAL10 WAL11 WAL12 WAL13 WAL14 WAL15
@@ -119,7 +119,7 @@ rre RE_S RE 500
 * 0.54 V at ff_hot) and 1.62 V less 0.67 V (sf_cold, against 0.64 V at ss_cold). The cold level rests
 * on leakage below gmin's own current, so it is a floor rather than a level a sleep would reach.
 .param fbvdd_sleep={vdd < 1.7 ? vdd-0.67 : vdd < 1.9 ? vdd-0.49 : vdd-0.58}
-.ic v(sleep)={vdd} v(fbvdd)={fbvdd_sleep}
+.ic v(sleep)={vdd} v(fbvdd)={fbvdd_sleep} v(clear_n)={vdd} v(xwal.wal_enb)={vdd}
 .ic v(wwl0)={vdd} v(wwl1)={vdd} v(wwl2)={vdd} v(wwl3)={vdd} v(wwl4)={vdd} v(wwl5)={vdd}
 + v(wwl6)={vdd} v(wwl7)={vdd} v(wwl8)={vdd} v(wwl9)={vdd} v(wwl10)={vdd} v(wwl11)={vdd}
 + v(wwl12)={vdd} v(wwl13)={vdd} v(wwl14)={vdd} v(wwl15)={vdd}

@@ -1,4 +1,6 @@
-.subckt control CLK SLEEP WE RE A0 A1 A2 A3 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 RA0 RA1 RA2 RA3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 WEN WWL_EN WAL_EN RWL_EN PRE_N SAE LADDER_EN FBVDD VDD VSS
+.subckt control CLK SLEEP RST_N READY WE RE A0 A1 A2 A3 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
++ CAL_WE CAL_RE CAL_ROW CAL_DATA RA0 RA1 RA2 RA3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 DR
++ WEN WWL_EN WAL_EN RWL_EN PRE_N SAE LADDER_EN CLEAR_N FBVDD VDD VSS
 
 * SLEEP AND CLOCK GATING
 * SLEEP only changes while CLK is low, so a plain AND gives a clean gated clock
@@ -8,38 +10,68 @@ xladder SLEEP VSS VSS VDD VDD LADDER_EN sky130_fd_sc_hd__inv_2
 * An access under way keeps both gates high, so the latches stay shut past CLK falling: a
 * write at ss_cold and sf_cold ends 12 to 14 ns after the edge.
 xaccess_clock_gate CLK awake write_active read_active VSS VSS VDD VDD access_clock sky130_fd_sc_hd__a211o_2
-xdata_clock_gate CLK awake write_active read_active VSS VSS VDD VDD data_clock sky130_fd_sc_hd__a211o_2 $ 16 latch gates
+xdata_clock_gate CLK awake write_active read_active VSS VSS VDD VDD data_clock sky130_fd_sc_hd__a211o_2 $ 17 latch gates
+
+* PIN GATING
+* The calibration logic owns the access while READY is low, and holds its own lines at 0 once
+* READY is high.
+xwrite_request WE READY CAL_WE VSS VSS VDD VDD write_request sky130_fd_sc_hd__a21o_1 $ one flop input each
+xread_request RE READY CAL_RE VSS VSS VDD VDD read_request sky130_fd_sc_hd__a21o_1
+xrow0 A0 READY CAL_ROW VSS VSS VDD VDD row0 sky130_fd_sc_hd__a21o_1 $ one latch input each, as the data bits
+xrow1 A1 READY VSS VSS VDD VDD row1 sky130_fd_sc_hd__and2_1
+xrow2 A2 READY VSS VSS VDD VDD row2 sky130_fd_sc_hd__and2_1
+xrow3 A3 READY VSS VSS VDD VDD row3 sky130_fd_sc_hd__and2_1
+xbit0 DIN0 READY CAL_DATA VSS VSS VDD VDD bit0 sky130_fd_sc_hd__a21o_1
+xbit1 DIN1 READY CAL_DATA VSS VSS VDD VDD bit1 sky130_fd_sc_hd__a21o_1
+xbit2 DIN2 READY CAL_DATA VSS VSS VDD VDD bit2 sky130_fd_sc_hd__a21o_1
+xbit3 DIN3 READY CAL_DATA VSS VSS VDD VDD bit3 sky130_fd_sc_hd__a21o_1
+xbit4 DIN4 READY CAL_DATA VSS VSS VDD VDD bit4 sky130_fd_sc_hd__a21o_1
+xbit5 DIN5 READY CAL_DATA VSS VSS VDD VDD bit5 sky130_fd_sc_hd__a21o_1
+xbit6 DIN6 READY CAL_DATA VSS VSS VDD VDD bit6 sky130_fd_sc_hd__a21o_1
+xbit7 DIN7 READY CAL_DATA VSS VSS VDD VDD bit7 sky130_fd_sc_hd__a21o_1
+xbit8 DIN8 READY CAL_DATA VSS VSS VDD VDD bit8 sky130_fd_sc_hd__a21o_1
+xbit9 DIN9 READY CAL_DATA VSS VSS VDD VDD bit9 sky130_fd_sc_hd__a21o_1
+xbit10 DIN10 READY CAL_DATA VSS VSS VDD VDD bit10 sky130_fd_sc_hd__a21o_1
+xbit11 DIN11 READY CAL_DATA VSS VSS VDD VDD bit11 sky130_fd_sc_hd__a21o_1
+xbit12 DIN12 READY CAL_DATA VSS VSS VDD VDD bit12 sky130_fd_sc_hd__a21o_1
+xbit13 DIN13 READY CAL_DATA VSS VSS VDD VDD bit13 sky130_fd_sc_hd__a21o_1
+xbit14 DIN14 READY CAL_DATA VSS VSS VDD VDD bit14 sky130_fd_sc_hd__a21o_1
+xbit15 DIN15 READY CAL_DATA VSS VSS VDD VDD bit15 sky130_fd_sc_hd__a21o_1
 
 * ADDRESS AND DATA REGISTERS
 * Latches, open while CLK is low and no access is under way. The rows and the write data are
 * used only until the access ends, so they do the work of flip-flops.
-xaddress0 A0 access_clock VSS VSS VDD VDD RA0 sky130_fd_sc_hd__dlxtn_1
-xaddress1 A1 access_clock VSS VSS VDD VDD RA1 sky130_fd_sc_hd__dlxtn_1
-xaddress2 A2 access_clock VSS VSS VDD VDD RA2 sky130_fd_sc_hd__dlxtn_1
-xaddress3 A3 access_clock VSS VSS VDD VDD RA3 sky130_fd_sc_hd__dlxtn_1
-xdata0 DIN0 data_clock VSS VSS VDD VDD D0 sky130_fd_sc_hd__dlxtn_1
-xdata1 DIN1 data_clock VSS VSS VDD VDD D1 sky130_fd_sc_hd__dlxtn_1
-xdata2 DIN2 data_clock VSS VSS VDD VDD D2 sky130_fd_sc_hd__dlxtn_1
-xdata3 DIN3 data_clock VSS VSS VDD VDD D3 sky130_fd_sc_hd__dlxtn_1
-xdata4 DIN4 data_clock VSS VSS VDD VDD D4 sky130_fd_sc_hd__dlxtn_1
-xdata5 DIN5 data_clock VSS VSS VDD VDD D5 sky130_fd_sc_hd__dlxtn_1
-xdata6 DIN6 data_clock VSS VSS VDD VDD D6 sky130_fd_sc_hd__dlxtn_1
-xdata7 DIN7 data_clock VSS VSS VDD VDD D7 sky130_fd_sc_hd__dlxtn_1
-xdata8 DIN8 data_clock VSS VSS VDD VDD D8 sky130_fd_sc_hd__dlxtn_1
-xdata9 DIN9 data_clock VSS VSS VDD VDD D9 sky130_fd_sc_hd__dlxtn_1
-xdata10 DIN10 data_clock VSS VSS VDD VDD D10 sky130_fd_sc_hd__dlxtn_1
-xdata11 DIN11 data_clock VSS VSS VDD VDD D11 sky130_fd_sc_hd__dlxtn_1
-xdata12 DIN12 data_clock VSS VSS VDD VDD D12 sky130_fd_sc_hd__dlxtn_1
-xdata13 DIN13 data_clock VSS VSS VDD VDD D13 sky130_fd_sc_hd__dlxtn_1
-xdata14 DIN14 data_clock VSS VSS VDD VDD D14 sky130_fd_sc_hd__dlxtn_1
-xdata15 DIN15 data_clock VSS VSS VDD VDD D15 sky130_fd_sc_hd__dlxtn_1
+xaddress0 row0 access_clock VSS VSS VDD VDD RA0 sky130_fd_sc_hd__dlxtn_1
+xaddress1 row1 access_clock VSS VSS VDD VDD RA1 sky130_fd_sc_hd__dlxtn_1
+xaddress2 row2 access_clock VSS VSS VDD VDD RA2 sky130_fd_sc_hd__dlxtn_1
+xaddress3 row3 access_clock VSS VSS VDD VDD RA3 sky130_fd_sc_hd__dlxtn_1
+xdata0 bit0 data_clock VSS VSS VDD VDD D0 sky130_fd_sc_hd__dlxtn_1
+xdata1 bit1 data_clock VSS VSS VDD VDD D1 sky130_fd_sc_hd__dlxtn_1
+xdata2 bit2 data_clock VSS VSS VDD VDD D2 sky130_fd_sc_hd__dlxtn_1
+xdata3 bit3 data_clock VSS VSS VDD VDD D3 sky130_fd_sc_hd__dlxtn_1
+xdata4 bit4 data_clock VSS VSS VDD VDD D4 sky130_fd_sc_hd__dlxtn_1
+xdata5 bit5 data_clock VSS VSS VDD VDD D5 sky130_fd_sc_hd__dlxtn_1
+xdata6 bit6 data_clock VSS VSS VDD VDD D6 sky130_fd_sc_hd__dlxtn_1
+xdata7 bit7 data_clock VSS VSS VDD VDD D7 sky130_fd_sc_hd__dlxtn_1
+xdata8 bit8 data_clock VSS VSS VDD VDD D8 sky130_fd_sc_hd__dlxtn_1
+xdata9 bit9 data_clock VSS VSS VDD VDD D9 sky130_fd_sc_hd__dlxtn_1
+xdata10 bit10 data_clock VSS VSS VDD VDD D10 sky130_fd_sc_hd__dlxtn_1
+xdata11 bit11 data_clock VSS VSS VDD VDD D11 sky130_fd_sc_hd__dlxtn_1
+xdata12 bit12 data_clock VSS VSS VDD VDD D12 sky130_fd_sc_hd__dlxtn_1
+xdata13 bit13 data_clock VSS VSS VDD VDD D13 sky130_fd_sc_hd__dlxtn_1
+xdata14 bit14 data_clock VSS VSS VDD VDD D14 sky130_fd_sc_hd__dlxtn_1
+xdata15 bit15 data_clock VSS VSS VDD VDD D15 sky130_fd_sc_hd__dlxtn_1
+xdata_replica CAL_DATA data_clock VSS VSS VDD VDD DR sky130_fd_sc_hd__dlxtn_1 $ holds the replica bit past CLK falling, as the others
 
 * ACCESS REGISTERS
-* Each one is cleared at the end of its own pulse chain, and SLEEP holds both cleared
-xwrite_register access_clock WE write_reset_n VSS VSS VDD VDD write_active sky130_fd_sc_hd__dfrtp_1
-xread_register access_clock RE read_reset_n VSS VSS VDD VDD read_active sky130_fd_sc_hd__dfrtp_1
-xwrite_reset write_done SLEEP VSS VSS VDD VDD write_reset_n sky130_fd_sc_hd__nor2_1
-xread_reset sae_stop SLEEP VSS VSS VDD VDD read_reset_n sky130_fd_sc_hd__nor2_1
+* Each one is cleared at the end of its own pulse chain, and SLEEP or RST_N low holds both cleared
+xwrite_register access_clock write_request write_reset_n VSS VSS VDD VDD write_active sky130_fd_sc_hd__dfrtp_1
+xread_register access_clock read_request read_reset_n VSS VSS VDD VDD read_active sky130_fd_sc_hd__dfrtp_1
+xwrite_reset write_done SLEEP RST_N VSS VSS VDD VDD write_reset_n sky130_fd_sc_hd__nor3b_1 $ one reset pin each
+xread_reset sae_stop SLEEP RST_N VSS VSS VDD VDD read_reset_n sky130_fd_sc_hd__nor3b_1
+
+* ARRAY CLEAR
+xclear RST_N VSS VSS VDD VDD CLEAR_N sky130_fd_sc_hd__buf_2 $ 16 row pull-ups, the hold switch and the enable gate, about 40 fF with the wire
 
 * WRITE PULSE CHAIN
 xwrite_delay1 write_active VSS VSS VDD VDD write_delay1 sky130_fd_sc_hd__dlygate4sd3_1 $ 0.3 ns from WWL_EN to WAL_EN
@@ -66,7 +98,7 @@ xreplica_sense replica_fp VSS VSS VDD VDD wal_stop sky130_fd_sc_hd__buf_1
 xwal_stop_gate wal_stop write_active VSS VSS VDD VDD wal_stop_gated sky130_fd_sc_hd__and2_1
 XMG1 release wal_stop_gated VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ recharges between writes
 XMG4 release wal_stop_gated VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as M4
-XMGL VSS release VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ gap at least twice FP's fall at ss_cold and sf_cold
+XMGL VSS release VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=2.8 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ gap at least twice FP's fall at ss_cold and sf_cold, with the clear gate in the WAL path
 xrelease_sense release VSS VSS VDD VDD wwl_stop sky130_fd_sc_hd__inv_1
 xenable_delay1 wwl_stop VSS VSS VDD VDD write_done sky130_fd_sc_hd__dlygate4sd3_1 $ WEN outlasts WWL_EN by 0.3 ns
 
