@@ -6,6 +6,8 @@ arbor-hold macro, checkerboard and its inverse, write and read alternating
 .param tclk={1e-6/fclk_mhz}
 .param tedge=200p
 .param ref_code=19
+.param release_edge={ceil(100n/tclk)}
+.param shift={release_edge+2}
 
 * MACRO
 xdut VDD 0 CLK ADDR0 ADDR1 ADDR2 ADDR3 WE RE
@@ -37,32 +39,34 @@ xloadr READY 0 0 VLOAD VLOAD READY_N sky130_fd_sc_hd__inv_1
 
 * CLOCK AND CONTROLS
 * Rising edges at every multiple of tclk from the first; inputs move half a cycle before an edge.
-* Cycle 1 is idle, then 16 pairs of a write and a read of the same row, then the inverse pattern.
+* RST_N rises with edge release_edge, at least 100 ns in, so that the reset clears the array, and
+* READY rises at the fourth falling edge after it. From the next edge on, 16 pairs of a write
+* and a read of the same row, then the inverse pattern.
 vclk CLK_S 0 pulse(0 {vdd} {tclk} {tedge} {tedge} {tclk/2-tedge} {tclk})
 rclk CLK_S CLK 200
-vwe WE_S 0 pulse(0 {vdd} {1.5*tclk} {tedge} {tedge} {tclk-tedge} {2*tclk} 32)
+vwe WE_S 0 pulse(0 {vdd} {(1.5+shift)*tclk} {tedge} {tedge} {tclk-tedge} {2*tclk} 32)
 rwe WE_S WE 500
-vre RE_S 0 pulse(0 {vdd} {2.5*tclk} {tedge} {tedge} {tclk-tedge} {2*tclk} 32)
+vre RE_S 0 pulse(0 {vdd} {(2.5+shift)*tclk} {tedge} {tedge} {tclk-tedge} {2*tclk} 32)
 rre RE_S RE 500
 
 * ADDRESS
-* Row i takes cycles 2+2i and 3+2i, so bit k of the row toggles every 2^(k+1) cycles.
-va0 ADDR0_S 0 pulse(0 {vdd} {3.5*tclk} {tedge} {tedge} {2*tclk-tedge} {4*tclk} 16)
+* Row i takes the cycles 1+2i and 2+2i after READY, so bit k of the row toggles every 2^(k+1) cycles.
+va0 ADDR0_S 0 pulse(0 {vdd} {(3.5+shift)*tclk} {tedge} {tedge} {2*tclk-tedge} {4*tclk} 16)
 ra0 ADDR0_S ADDR0 500
-va1 ADDR1_S 0 pulse(0 {vdd} {5.5*tclk} {tedge} {tedge} {4*tclk-tedge} {8*tclk} 8)
+va1 ADDR1_S 0 pulse(0 {vdd} {(5.5+shift)*tclk} {tedge} {tedge} {4*tclk-tedge} {8*tclk} 8)
 ra1 ADDR1_S ADDR1 500
-va2 ADDR2_S 0 pulse(0 {vdd} {9.5*tclk} {tedge} {tedge} {8*tclk-tedge} {16*tclk} 4)
+va2 ADDR2_S 0 pulse(0 {vdd} {(9.5+shift)*tclk} {tedge} {tedge} {8*tclk-tedge} {16*tclk} 4)
 ra2 ADDR2_S ADDR2 500
-va3 ADDR3_S 0 pulse(0 {vdd} {17.5*tclk} {tedge} {tedge} {16*tclk-tedge} {32*tclk} 2)
+va3 ADDR3_S 0 pulse(0 {vdd} {(17.5+shift)*tclk} {tedge} {tedge} {16*tclk-tedge} {32*tclk} 2)
 ra3 ADDR3_S ADDR3 500
 
 * DATA
 * Bit k of row i is (i+k) mod 2 in the first pass and its inverse in the second.
 * Each bit is the sum of two pulse trains, one a pass.
-veven1 EVEN_S EVEN_M pulse(0 {vdd} {3.5*tclk} {tedge} {tedge} {2*tclk-tedge} {4*tclk} 8)
-veven2 EVEN_M 0 pulse(0 {vdd} {33.5*tclk} {tedge} {tedge} {2*tclk-tedge} {4*tclk} 8)
-vodd1 ODD_S ODD_M pulse(0 {vdd} {1.5*tclk} {tedge} {tedge} {2*tclk-tedge} {4*tclk} 8)
-vodd2 ODD_M 0 pulse(0 {vdd} {35.5*tclk} {tedge} {tedge} {2*tclk-tedge} {4*tclk} 8)
+veven1 EVEN_S EVEN_M pulse(0 {vdd} {(3.5+shift)*tclk} {tedge} {tedge} {2*tclk-tedge} {4*tclk} 8)
+veven2 EVEN_M 0 pulse(0 {vdd} {(33.5+shift)*tclk} {tedge} {tedge} {2*tclk-tedge} {4*tclk} 8)
+vodd1 ODD_S ODD_M pulse(0 {vdd} {(1.5+shift)*tclk} {tedge} {tedge} {2*tclk-tedge} {4*tclk} 8)
+vodd2 ODD_M 0 pulse(0 {vdd} {(35.5+shift)*tclk} {tedge} {tedge} {2*tclk-tedge} {4*tclk} 8)
 rdin0 EVEN_S DIN0 500
 rdin1 ODD_S DIN1 500
 rdin2 EVEN_S DIN2 500
@@ -94,54 +98,26 @@ vref4 REF4_S 0 {vdd*(floor(ref_code/16)-2*floor(ref_code/32))}
 rref4 REF4_S REF4 500
 vcal CAL_S 0 {vdd}
 rcal CAL_S CAL_BYPASS 500
-vrst RST_S 0 {vdd}
+vrst RST_S 0 pulse(0 {vdd} {release_edge*tclk} {tedge} {tedge} 1 2)
 rrst RST_S RST_N 500
 vsleep SLEEP_S 0 0
 rsleep SLEEP_S SLEEP 500
 
 * START
-* VREF starts at its own tap, 64+ref_code of the ladder's 96 segments up from VSS, which lies
-* within 1 mV of the settled level at every corner. From the initial conditions alone it needed
-* more than 70 ns behind the selector and its capacitor.
-.param vref_start={vdd*(64+ref_code)/96}
-.ic v(xdut.vref)={vref_start}
-* The amplifiers' sampling capacitors start there too, and at VDD on the bitline side. From 0 V
-* the 17 of them pulled VREF 7.7 mV short of its level at the first read at sf_cold. The columns
-* are the extracted layout, whose inner nets are flat (xsa_sample_ref).
-.ic v(xdut.xarr.xcol0.xsa_sample_ref)={vref_start} v(xdut.xarr.xcol1.xsa_sample_ref)={vref_start}
-+ v(xdut.xarr.xcol2.xsa_sample_ref)={vref_start} v(xdut.xarr.xcol3.xsa_sample_ref)={vref_start}
-+ v(xdut.xarr.xcol4.xsa_sample_ref)={vref_start} v(xdut.xarr.xcol5.xsa_sample_ref)={vref_start}
-+ v(xdut.xarr.xcol6.xsa_sample_ref)={vref_start} v(xdut.xarr.xcol7.xsa_sample_ref)={vref_start}
-+ v(xdut.xarr.xcol8.xsa_sample_ref)={vref_start} v(xdut.xarr.xcol9.xsa_sample_ref)={vref_start}
-+ v(xdut.xarr.xcol10.xsa_sample_ref)={vref_start} v(xdut.xarr.xcol11.xsa_sample_ref)={vref_start}
-+ v(xdut.xarr.xcol12.xsa_sample_ref)={vref_start} v(xdut.xarr.xcol13.xsa_sample_ref)={vref_start}
-+ v(xdut.xarr.xcol14.xsa_sample_ref)={vref_start} v(xdut.xarr.xcol15.xsa_sample_ref)={vref_start}
-+ v(xdut.xarr.xrep.xsa_sample_ref)={vref_start} v(xdut.xarr.xcol0.xsa_sample_rbl)={vdd}
-+ v(xdut.xarr.xcol1.xsa_sample_rbl)={vdd} v(xdut.xarr.xcol2.xsa_sample_rbl)={vdd}
-+ v(xdut.xarr.xcol3.xsa_sample_rbl)={vdd} v(xdut.xarr.xcol4.xsa_sample_rbl)={vdd}
-+ v(xdut.xarr.xcol5.xsa_sample_rbl)={vdd} v(xdut.xarr.xcol6.xsa_sample_rbl)={vdd}
-+ v(xdut.xarr.xcol7.xsa_sample_rbl)={vdd} v(xdut.xarr.xcol8.xsa_sample_rbl)={vdd}
-+ v(xdut.xarr.xcol9.xsa_sample_rbl)={vdd} v(xdut.xarr.xcol10.xsa_sample_rbl)={vdd}
-+ v(xdut.xarr.xcol11.xsa_sample_rbl)={vdd} v(xdut.xarr.xcol12.xsa_sample_rbl)={vdd}
-+ v(xdut.xarr.xcol13.xsa_sample_rbl)={vdd} v(xdut.xarr.xcol14.xsa_sample_rbl)={vdd}
-+ v(xdut.xarr.xcol15.xsa_sample_rbl)={vdd} v(xdut.xarr.xrep.xsa_sample_rbl)={vdd}
-* The write rows and FBVDD start high, so that every cell starts as a clean 0. With the rows at
-* 0 V the cells' write devices charged every node to about 0.95 V, where the sensing inverters
-* conducted 3 uA each until their rows were written.
-.ic v(xdut.fbvdd)={vdd} v(xdut.wwl0)={vdd} v(xdut.wwl1)={vdd} v(xdut.wwl2)={vdd} v(xdut.wwl3)={vdd}
-+ v(xdut.wwl4)={vdd} v(xdut.wwl5)={vdd} v(xdut.wwl6)={vdd} v(xdut.wwl7)={vdd} v(xdut.wwl8)={vdd}
-+ v(xdut.wwl9)={vdd} v(xdut.wwl10)={vdd} v(xdut.wwl11)={vdd} v(xdut.wwl12)={vdd} v(xdut.wwl13)={vdd}
-+ v(xdut.wwl14)={vdd} v(xdut.wwl15)={vdd}
-
-* The run starts from the initial conditions, with no operating point: gmin stepping through the
-* latches of the control took most of a run's time.
-.tran {tclk/80} {67*tclk} 0 {tclk/20} uic
+* The run starts with every node at 0 V and no operating point, since gmin stepping through the
+* latches of the control took most of a run's time. No node is given an initial condition: the
+* reset clears the array, and VREF and the amplifiers' sampling capacitors charge from 0 V for
+* about 200 ns before the first read.
+.tran {tclk/80} {(67+shift)*tclk} 0 {tclk/20} uic
 .save i(vdd) v(vdd) v(clk) v(we) v(re) v(addr0) v(addr1) v(addr2) v(addr3)
 + v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(din6) v(din7) v(din8) v(din9) v(din10) v(din11) v(din12) v(din13) v(din14) v(din15)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-+ v(xdut.vref)
++ v(ready) v(xdut.vref)
 
 .control
+* The bridges make ngspice lower trtol to 1 for the whole circuit, which doubled the run time. The
+* default of 7, which every transistor bench runs at, is kept.
+set xtrtol=7
 run
 .endc
 
@@ -149,10 +125,10 @@ run
 
 .control
 * PINS FOR THE SCOREBOARD
-linearize v(vdd) v(clk) v(we) v(re) v(addr0) v(addr1) v(addr2) v(addr3) v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(din6) v(din7) v(din8) v(din9) v(din10) v(din11) v(din12) v(din13) v(din14) v(din15) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+linearize v(vdd) v(clk) v(we) v(re) v(addr0) v(addr1) v(addr2) v(addr3) v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(din6) v(din7) v(din8) v(din9) v(din10) v(din11) v(din12) v(din13) v(din14) v(din15) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(ready)
 set wr_singlescale
 set wr_vecnames
-wrdata pins.txt v(vdd) v(clk) v(we) v(re) v(addr0) v(addr1) v(addr2) v(addr3) v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(din6) v(din7) v(din8) v(din9) v(din10) v(din11) v(din12) v(din13) v(din14) v(din15) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+wrdata pins.txt v(vdd) v(clk) v(we) v(re) v(addr0) v(addr1) v(addr2) v(addr3) v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(din6) v(din7) v(din8) v(din9) v(din10) v(din11) v(din12) v(din13) v(din14) v(din15) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(ready)
 .endc
 
 .end

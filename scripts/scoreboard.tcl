@@ -13,7 +13,7 @@ proc scoreboard::columns {header} {
         regexp {^v\((.*)\)$} $name -> name
         lappend names $name
     }
-    foreach pin {time vdd clk we re} {
+    foreach pin {time vdd clk we re ready} {
         if {[llength [lsearch -all -exact $names $pin]] != 1} {
             error "column $pin is missing or repeated"
         }
@@ -75,13 +75,17 @@ proc scoreboard::word {row names prefix count supply} {
 
 # REPLAY
 # Inputs are taken at the first sample past each rising clock edge, outputs at the
-# last sample before the next one.
-proc scoreboard::check {path} {
+# last sample before the next one. The macro ignores its pins until READY is high, so an access
+# made while READY is low scores as lost: a read counts no bit, and a write leaves its row
+# unknown, so that every later read of that row counts no bit either. With cleared set, a row
+# never written is expected to read all zeros, as the reset leaves the array.
+proc scoreboard::check {path {cleared 0}} {
     lassign [read_table $path] names bits addresses rows
     set clock [lsearch -exact $names clk]
     set supply_column [lsearch -exact $names vdd]
     set we [lsearch -exact $names we]
     set re [lsearch -exact $names re]
+    set ready [lsearch -exact $names ready]
 
     set edges {}
     set previous [lindex $rows 0 $clock]
@@ -101,6 +105,7 @@ proc scoreboard::check {path} {
     set checked 0
     set reads 0
     set writes 0
+    set early 0
     foreach edge $edges next [lrange $edges 1 end] {
         set row [lindex $rows $edge]
         set supply [lindex $row $supply_column]
@@ -118,12 +123,16 @@ proc scoreboard::check {path} {
             error "the address is between levels at [lindex $row 0] s"
         }
         set address [join [lreverse $address] ""]
+        set allowed [expr {[level [lindex $row $ready] $supply] eq "1"}]
+        if {!$allowed} {
+            incr early
+        }
         if {$write} {
             set data [word $row $names din $bits $supply]
             if {"x" in $data} {
                 error "DIN is between levels at [lindex $row 0] s"
             }
-            dict set memory $address $data
+            dict set memory $address [expr {$allowed ? $data : {}}]
             incr writes
             continue
         }
@@ -132,9 +141,15 @@ proc scoreboard::check {path} {
         }
         set sample [lindex $rows [expr {$next - 1}]]
         set seen [word $sample $names dout $bits [lindex $sample $supply_column]]
-        set expected [expr {[dict exists $memory $address] ? [dict get $memory $address] : {}}]
+        if {[dict exists $memory $address]} {
+            set expected [dict get $memory $address]
+        } elseif {$cleared} {
+            set expected [lrepeat $bits 0]
+        } else {
+            set expected {}
+        }
         for {set bit 0} {$bit < $bits} {incr bit} {
-            if {$expected ne "" && [lindex $seen $bit] eq [lindex $expected $bit]} {
+            if {$allowed && $expected ne "" && [lindex $seen $bit] eq [lindex $expected $bit]} {
                 incr correct
             }
         }
@@ -144,15 +159,17 @@ proc scoreboard::check {path} {
     if {$reads == 0} {
         error "$path shows no read"
     }
-    return [dict create bits_correct $correct bits_read $checked reads $reads writes $writes]
+    return [dict create bits_correct $correct bits_read $checked reads $reads writes $writes \
+        accesses_before_ready $early]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh scoreboard.tcl PINS_FILE"
+    set cleared [expr {[lindex $argv 0] eq "-cleared"}]
+    if {[llength $argv] != 1 + $cleared} {
+        puts stderr "usage: tclsh scoreboard.tcl ?-cleared? PINS_FILE"
         exit 2
     }
-    if {[catch {scoreboard::check [lindex $argv 0]} result]} {
+    if {[catch {scoreboard::check [lindex $argv end] $cleared} result]} {
         puts stderr "scoreboard: $result"
         exit 1
     }

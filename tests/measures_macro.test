@@ -26,6 +26,10 @@ test short-clock {a run that ends before the last cycle is refused} -body {
     spice::figures [deck macro_short_clock]
 } -returnCodes error -match glob -result {*supply_a*}
 
+test no-ready {a deck whose READY never rises is refused} -body {
+    spice::figures [deck macro_no_ready]
+} -returnCodes error -match glob -result {*ready*}
+
 test no-supply-current {a deck without the supply source vdd is refused} -body {
     spice::figures [deck macro_no_supply]
 } -returnCodes error -match glob -result {*i(vdd)*}

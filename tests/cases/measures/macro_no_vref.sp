@@ -3,6 +3,7 @@ macro measures without VREF
 * 67 rising edges, each 20 ns apart from 20 ns, crossing half the supply 0.1 ns after they start
 vdd vdd 0 1.8
 vclk clk 0 pulse(0 1.8 20n 0.2n 0.2n 9.8n 20n)
+vready ready 0 pwl(0 0 30n 0 30.3n 1.8)
 
 * 1 mA outside the 64 measured cycles and 100 uA inside, so 180 uW at 1.8 V
 iload vdd 0 pwl(0 1m 40.1n 1m 40.101n 100u 1320.1n 100u 1320.101n 1m)

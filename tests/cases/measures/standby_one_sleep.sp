@@ -3,6 +3,7 @@ standby measures on a run with one sleep
 * SLEEP is high from 1 us to 30 us (zeros) and from 32 us to 62 us (ones)
 vdd vdd 0 1.98
 vsleep sleep 0 pwl(0 0 1u 0 1.0002u 1.98 30u 1.98 30.0002u 0 62.0002u 0)
+vready ready 0 pwl(0 1.98 1u 1.98 1.0002u 0 30.09u 0 30.0902u 1.98)
 
 * RE rises 70 ns after each wake-up, and the clock has edges every 20 ns from 20 ns after it, so
 * the first read is 80 ns after SLEEP falls

@@ -4,6 +4,9 @@ standby measures on a known waveform, the ones drawing more
 vdd vdd 0 1.98
 vsleep sleep 0 pwl(0 0 1u 0 1.0002u 1.98 30u 1.98 30.0002u 0 32u 0 32.0002u 1.98 62u 1.98 62.0002u 0)
 
+* READY falls as SLEEP rises and rises again 90 ns after each wake-up
+vready ready 0 pwl(0 1.98 1u 1.98 1.0002u 0 30.09u 0 30.0902u 1.98 32u 1.98 32.0002u 0 62.09u 0 62.0902u 1.98)
+
 * RE rises 70 ns after each wake-up, and the clock has edges every 20 ns from 20 ns after it, so
 * the first read is 80 ns after SLEEP falls
 vre re 0 pwl(0 0 30.07u 0 30.0702u 1.98 30.15u 1.98 30.1502u 0 62.07u 0 62.0702u 1.98 62.15u 1.98 62.1502u 0)
