@@ -10,11 +10,11 @@ arbor-hold read margin, replica and four data columns, code search and read
 
 * CONTROL AND ROWS
 * The strobe comes from the control's own delay chain, so it moves with the corner.
-xctl CLK SLEEP 0 RE A0 0 0 0
+xctl CLK SLEEP VDD VDD 0 RE A0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ RA0 RA1 RA2 RA3
-+ DX0 DX1 DX2 DX3 DX4 DX5 DX6 DX7 DX8 DX9 DX10 DX11 DX12 DX13 DX14 DX15
-+ WEN WWL_EN WAL_EN RWL_EN PRE_N SAE LADDER_EN FBVDD VDD 0 control
++ 0 0 0 0 RA0 RA1 RA2 RA3
++ DX0 DX1 DX2 DX3 DX4 DX5 DX6 DX7 DX8 DX9 DX10 DX11 DX12 DX13 DX14 DX15 DR
++ WEN WWL_EN WAL_EN RWL_EN PRE_N SAE LADDER_EN CLEAR_N FBVDD VDD 0 control
 xrdec RA0 RA1 RA2 RA3 RWL_EN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VDD 0 row_decoder
 vdd VDD 0 {vdd}
 xfb SLEEP FBVDD VDD 0 feedback_supply
@@ -163,8 +163,10 @@ vsleep SLEEP_S 0 0
 rsleep SLEEP_S SLEEP 500
 
 * The run starts from the initial conditions, with no operating point: gmin stepping through the
-* latches of the control took most of a run's time.
-.tran 200p {twait+28.5*tclk} uic
+* latches of the control took most of a run's time. The steps are the macro deck's. Left at the
+* default, the largest step was the 200 ps print step, which took 1.7 times the time points and
+* about 1.25 times the run time for the same margins within 0.5 mV at ss_cold.
+.tran {tclk/80} {twait+28.5*tclk} 0 {tclk/20} uic
 .save v(vdd) v(clk) v(sae_far) v(vref) v(qr) v(q0) v(q1) v(q2) v(q3) v(xrep.rbl) v(xcol0.rbl) v(xcol1.rbl) v(xcol2.rbl) v(xcol3.rbl)
 .save v(ref0) v(ref1) v(ref2) v(ref3) v(ref4)
 .save v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(tap16) v(tap17) v(tap18) v(tap19) v(tap20) v(tap21) v(tap22) v(tap23) v(tap24) v(tap25) v(tap26) v(tap27) v(tap28) v(tap29) v(tap30) v(tap31)

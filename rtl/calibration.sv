@@ -28,7 +28,7 @@ module calibration #(
 
   state_t     state;
   logic [1:0] count;
-  logic [2:0] bit_index;
+  logic [2:0] step;          // 0 to 4 for code bits 4 to 0, then 5 to judge the window
   logic       target;        // row written or searched
   logic       retry;
   logic [4:0] trip_one;
@@ -48,35 +48,43 @@ module calibration #(
 
   // SEARCH STEP
   // The logic runs on the falling edge, so a read it asks for is taken by the control on the
-  // next rising edge and its result is back before the falling edge after that.
+  // next rising edge and its result is back before the falling edge after that. The result only
+  // clears a bit of the trial code, and the window and midpoint are worked out a cycle later from
+  // registers, so the amplifier's late output has no adder behind it.
   logic [4:0] mask;
   logic [4:0] kept;
   logic [5:0] window_top;
   logic [5:0] midpoint;
+  logic       last_bit;
+  logic       judging;
+  logic       starting;
 
-  assign mask       = 5'd1 << bit_index;
+  assign mask       = 5'b10000 >> step;
   assign kept       = replica_q ? (trial & ~mask) : trial;
   assign window_top = {1'b0, trip_one} + 6'(MIN_WINDOW);
-  assign midpoint   = ({1'b0, trip_one} + {1'b0, kept} + 6'd1) >> 1;
+  assign midpoint   = ({1'b0, trip_one} + {1'b0, trial} + 6'd1) >> 1;
+  assign last_bit   = step == 3'd4;
+  assign judging    = state == SETTLE && count == 2'(SETTLE_CYCLES - 1) && step == 3'd5;
+  assign starting   = state == WAKE && count == 2'(WAKE_CYCLES - 1) && !bypass && !done && !refused;
 
   // SEQUENCE
   // SLEEP clears the sequence with no clock, since the clock may stop through standby. The code,
-  // and whether it was found, stay until the next reset.
+  // and whether it was found, stay until the next reset. Every register resets to 0.
   logic clear_n;
   assign clear_n = rst_n & ~sleep;
 
   always_ff @(negedge clk or negedge clear_n) begin
     if (!clear_n) begin
-      state     <= WAKE;
-      count     <= 2'(WAKE_CYCLES - 1);
-      bit_index <= 3'd4;
-      target    <= 1'b0;
-      retry     <= 1'b0;
+      state  <= WAKE;
+      count  <= 2'd0;
+      step   <= 3'd0;
+      target <= 1'b0;
+      retry  <= 1'b0;
     end else begin
       case (state)
         WAKE: begin
-          if (count != 2'd0) begin
-            count <= count - 2'd1;
+          if (count != 2'(WAKE_CYCLES - 1)) begin
+            count <= count + 2'd1;
           end else if (bypass || done) begin
             state <= RUN;
           end else if (!refused) begin
@@ -88,37 +96,39 @@ module calibration #(
         WRITE: begin
           target <= ~target;
           if (target) begin
-            state     <= SETTLE;
-            count     <= 2'(SETTLE_CYCLES - 1);
-            bit_index <= 3'd4;
+            state <= SETTLE;
+            count <= 2'd0;
+            step  <= 3'd0;
           end
         end
 
         SETTLE: begin
-          if (count != 2'd0) begin
-            count <= count - 2'd1;
-          end else begin
+          if (count != 2'(SETTLE_CYCLES - 1)) begin
+            count <= count + 2'd1;
+          end else if (!judging) begin
             state <= READ;
-          end
-        end
-
-        READ: begin
-          state <= SETTLE;
-          count <= 2'(SETTLE_CYCLES - 1);
-          if (bit_index != 3'd0) begin
-            bit_index <= bit_index - 3'd1;
-          end else if (!target) begin
-            target    <= 1'b1;
-            bit_index <= 3'd4;
-          end else if ({1'b0, kept} >= window_top) begin
+          end else if ({1'b0, trial} >= window_top) begin
             state <= WAKE;
-            count <= 2'(WAKE_CYCLES - 1);
+            count <= 2'd0;
           end else if (!retry) begin
             state  <= WRITE;
             target <= 1'b0;
             retry  <= 1'b1;
           end else begin
             state <= WAKE;
+          end
+        end
+
+        READ: begin
+          state <= SETTLE;
+          count <= 2'd0;
+          if (!last_bit) begin
+            step <= step + 3'd1;
+          end else if (!target) begin
+            target <= 1'b1;
+            step   <= 3'd0;
+          end else begin
+            step <= 3'd5;
           end
         end
 
@@ -130,18 +140,22 @@ module calibration #(
   // CODE
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      trial   <= 5'd16;
+      trial   <= 5'd0;
       done    <= 1'b0;
       refused <= 1'b0;
     end else if (!sleep) begin
-      if (state == WAKE && count == 2'd0 && !bypass && !done && !refused) begin
+      if (starting) begin
         trial <= 5'd16;
       end else if (state == READ) begin
-        if (bit_index != 3'd0) begin
+        if (!last_bit) begin
           trial <= kept | (mask >> 1);
         end else if (!target) begin
           trial <= 5'd16;
-        end else if ({1'b0, kept} >= window_top) begin
+        end else begin
+          trial <= kept;
+        end
+      end else if (judging) begin
+        if ({1'b0, trial} >= window_top) begin
           trial <= midpoint[4:0];
           done  <= 1'b1;
         end else if (!retry) begin
@@ -155,7 +169,7 @@ module calibration #(
 
   // The 1's trip is written before it is read, so it needs no reset.
   always_ff @(negedge clk) begin
-    if (state == READ && bit_index == 3'd0 && !target) begin
+    if (state == READ && last_bit && !target) begin
       trip_one <= kept;
     end
   end

@@ -1,0 +1,3 @@
+module calibration (clk);
+ input clk;
+endmodule
