@@ -5,9 +5,9 @@ JOBS ?= 7
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout png test signoff macro crossings clean
+.PHONY: all netlist layout cosim flow png test signoff macro crossings clean
 
-all: netlist layout
+all: netlist layout cosim
 
 netlist: $(NETLISTS)
 
@@ -26,6 +26,31 @@ build/layout/column.gds: $(wildcard layout/*.tcl)
 	cd $(@D) && $(MAGIC) ../../layout/column.tcl < /dev/null > column.log 2>&1
 	@test -s $@
 
+# LOGIC FOR D_COSIM
+# The macro's decks load this file from the project's root. The wrapper comes first, so that its
+# timescale covers the logic too.
+cosim: build/calibration.vvp
+
+build/calibration.vvp: rtl/calibration_cosim.sv rtl/calibration.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# FLOW
+# The calibration logic through the kit's stock OpenROAD flow, which writes only under build/flow.
+# calibration_cells.v is the routed netlist with fill and tap cells, for the standby leakage.
+FLOW_WORK := $(CURDIR)/build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/calibration/base
+FLOW_CORES ?= 2
+ORFS := $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK) PROJECT_ROOT=$(CURDIR) NUM_CORES=$(FLOW_CORES)
+
+flow: $(FLOW_RESULTS)/calibration_cells.v
+
+$(FLOW_RESULTS)/calibration_cells.v: rtl/calibration.sv flow/config.mk flow/calibration.sdc flow/netlist.tcl
+	rm -rf $(FLOW_WORK) && mkdir -p $(FLOW_WORK)
+	$(ORFS) finish > $(FLOW_WORK)/flow.log 2>&1 || { tail -40 $(FLOW_WORK)/flow.log; exit 1; }
+	RESULTS_DIR=$(FLOW_RESULTS) openroad -exit -no_splash flow/netlist.tcl > $(FLOW_WORK)/netlist.log 2>&1
+	@test -s $@
+
 # The PNG in doc/ is committed, so it is remade by hand after the layout changes.
 png: build/layout/column.gds
 	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=doc/column.png -rd width=1400
@@ -33,10 +58,10 @@ png: build/layout/column.gds
 test:
 	tclsh tests/all.tcl
 
-signoff: netlist layout
+signoff: netlist layout cosim flow
 	signoff run signoff/arbor_hold.toml -j $(JOBS)
 
-macro: netlist layout
+macro: netlist layout cosim
 	signoff sim signoff/arbor_hold.toml macro --corner tt
 
 # CROSSINGS

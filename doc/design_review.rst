@@ -5,8 +5,9 @@ Before any design work the plan was reviewed from the requirements and the plan 
 concrete cases by hand and with single-device runs in the kit (cases 1 to 12). A second reading of
 the plan and the specification added four more, none of which was simulated when it was raised.
 When the first cut drew 175 uA in standby, the change to the cell and the feedback supply was
-reviewed again (cases 13 to 20, numbered as in the plan). Cases 21 to 23 came from the extracted
-layout of the drawn column. Each table keeps the failing case, how
+reviewed again (cases 13 to 20, numbered as in the plan). Cases 21 to 24 came from the extracted
+layout of the drawn column. A third reading took the calibration logic, power-up and the wake from
+standby (cases 25 to 31, numbered as in the plan's third round). Each table keeps the failing case, how
 much it mattered, the fix taken and the bench or run that shows it now.
 
 Severity is *blocks* where the case, left alone, misses a limit of the specification, and *costs*
@@ -254,6 +255,57 @@ at tt and sf_cold.
        returned all ones (112 of 128 bits). The other seven reads were right, and VREF was
        within 4 uV of its level.
      - blocks
-     - Not fixed. A rerun with the nodes saved read the word right with RBL fully restored, so the
-       first decision after the sleep is marginal. Its cause is not found yet.
-     - standby_wake_read, open in the pending list.
+     - The read never started, which case 25 explains. The amplifier was not at fault.
+     - standby_wake_read.
+   * - 25
+     - At the fourth edge after SLEEP fell, RE had been high for 10 ns and the read register's
+       reset was released, yet the register (dfrtp_1) stayed low. PRE_N, RWL0 and SAE never moved
+       and DOUT kept its start-up value. ngspice at its default reltol stepped across the clock
+       edge faster than the flop's master latch resolved, at ff_hot only.
+     - blocks
+     - Benches that sleep take an accuracy that resolves every flop edge after a quiet interval,
+       chosen by run time on a deck of the control alone.
+     - Own row control_wake at every corner, standby_wake_read at ff_hot.
+   * - 26
+     - A bench that holds RST_N high from time zero never resets the logic, and with the pins
+       ignored while READY is low its first accesses are lost.
+     - blocks
+     - Every bench that holds the logic keeps RST_N low from time zero, releases it at a rising
+       edge and starts its accesses once READY is high. The scoreboard fails any access made
+       while READY is low.
+     - The macro, standby and startup benches with the scoreboard's READY check.
+   * - 27
+     - A logic that samples SLEEP on CLK cannot see a sleep with the clock stopped, so READY stays
+       high and a read on the first edge after SLEEP falls meets VREF 0.2 V above its code.
+     - blocks
+     - SLEEP clears READY and the wake-up count asynchronously and restarts an unfinished search.
+       SLEEP changes only while CLK is low.
+     - The standby bench prints READY in each sleep and reads on the first edge after it rises;
+       the flow checks SLEEP's recovery and removal.
+   * - 28
+     - function_corners is locked on the macro bench, so five calibrated runs of macro length come
+       on top of the bypassed ones and push CI past its time.
+     - costs
+     - The startup bench stops after READY and two rows read back. The margin bench, the largest
+       sum of run time, takes steps as large as the macro's.
+     - CI time and the per-bench run table in the README.
+   * - 29
+     - CAL_BYPASS or REF changed while READY is high moves VREF under every later read.
+     - blocks
+     - Both are held by latches that are open only while RST_N is low.
+     - The logic's reset test; the logic bench, not built yet.
+   * - 30
+     - With the replica's data input tied high both searches find the same trip, and an inverted
+       replica bit hides itself at code 15, yet READY rises.
+     - blocks
+     - The logic drives the replica's data through the control. A result is taken only when the
+       0's trip lies at least 10 codes above the 1's, with one retry, after which READY stays low.
+     - The startup bench's VREF against the replica's 1 and 0; the logic bench, not built yet.
+   * - 31
+     - A supply ramp leaves every cell with SN near 0.92 V and its sensing inverter conducting.
+       FBVDD sags to 1.517 V at sf_cold, a write stretches past its cycle and the next read is
+       swallowed (440 of 512 bits). The benches hid it with initial conditions.
+     - blocks
+     - While RST_N is low every WAL row is raised with WWL high, so every FP rises and M5 clears
+       SN to 0. The access registers are cleared while RST_N is low.
+     - The startup and standby benches from a supply ramp with no initial conditions.
