@@ -265,7 +265,8 @@ at tt and sf_cold.
      - blocks
      - Benches that sleep take an accuracy that resolves every flop edge after a quiet interval,
        chosen by run time on a deck of the control alone.
-     - Own row control_wake at every corner, standby_wake_read at ff_hot.
+     - Own row control_wake at every corner (4 of 4 reads), standby_wake_read at ff_hot (128 of
+       128 bits), clean-clone run of d3a308b.
    * - 26
      - A bench that holds RST_N high from time zero never resets the logic, and with the pins
        ignored while READY is low its first accesses are lost.
@@ -273,22 +274,24 @@ at tt and sf_cold.
      - Every bench that holds the logic keeps RST_N low from time zero, releases it at a rising
        edge and starts its accesses once READY is high. The scoreboard fails any access made
        while READY is low.
-     - The macro, standby and startup benches with the scoreboard's READY check.
+     - The macro, standby and startup benches with the scoreboard's READY check (no access before
+       READY in any run of d3a308b's clean-clone run).
    * - 27
      - A logic that samples SLEEP on CLK cannot see a sleep with the clock stopped, so READY stays
        high and a read on the first edge after SLEEP falls meets VREF 0.2 V above its code.
      - blocks
      - SLEEP clears READY and the wake-up count asynchronously and restarts an unfinished search.
        SLEEP changes only while CLK is low.
-     - The standby bench prints READY in each sleep and reads on the first edge after it rises;
-       the flow checks SLEEP's recovery and removal.
+     - Own rows standby_ready_zeros and standby_ready_ones (READY low through both sleeps) and
+       standby_wake_read; flow_setup and flow_hold include SLEEP's recovery and removal.
    * - 28
      - function_corners is locked on the macro bench, so five calibrated runs of macro length come
        on top of the bypassed ones and push CI past its time.
      - costs
      - The startup bench stops after READY and two rows read back. The margin bench, the largest
        sum of run time, takes steps as large as the macro's.
-     - CI time and the per-bench run table in the README.
+     - The clean-clone run of d3a308b took 71 minutes with the five startup runs (10 to 14
+       minutes each); the README keeps its run table.
    * - 29
      - CAL_BYPASS or REF changed while READY is high moves VREF under every later read.
      - blocks
@@ -308,4 +311,6 @@ at tt and sf_cold.
      - blocks
      - While RST_N is low every WAL row is raised with WWL high, so every FP rises and M5 clears
        SN to 0. The access registers are cleared while RST_N is low.
-     - The startup and standby benches from a supply ramp with no initial conditions.
+     - Own row array_clear (30.7 ns at ss_cold); the startup bench from a supply ramp with no
+       initial conditions, 32 of 32 bits at every corner, and the standby bench's first sleep
+       straight after READY.

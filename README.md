@@ -10,14 +10,15 @@ turns on a long pull-down while the node holds 0, so the leakage of the write de
 than integrated, and a write-assist line on that inverter finishes every written 0. The inverter's
 pull-up runs from a feedback supply (FBVDD) that drops about 0.5 V below VDD in standby, which cuts
 the leakage of every stored 1 to picoamperes. A replica column gives the calibration logic a 1 and
-a 0 to read, so that the sense reference can be set at start-up.
+a 0 to read, and a small state machine sets the sense reference from them after reset and tells
+the user through READY when the macro may be accessed.
 
 ```
             ADDR  WE RE DIN[15:0]  CLK  SLEEP  RST_N REF[4:0] CAL_BYPASS
               |    |  |     |        |     |       |     |        |
           +---v----v--v-----v--------v-----v--+  +-v-----v--------v---+
           |  control                           |  |  calibration       |
-          |  latches, pulse and strobe timing  |<-|  (not built yet)   |
+          |  latches, pulse and strobe timing  |<-|  search and READY  |
           +---+-----------+-------+-------+----+  +------+------+------+
               |           |       |       |              | code | READY
      write row decoder  read row  |   write data         |      |
@@ -39,39 +40,44 @@ a 0 to read, so that the sense reference can be set at start-up.
 ## Results
 
 The data column (16 cells, precharge, write driver and amplifier) is drawn, and every bench that
-holds it simulates its extracted netlist (capacitance only): macro, write, hold, read, margin and
-standby, marked *extracted* below. The rest of the macro (control, decoders, ladder, selector,
-feedback supply) is schematic with junction areas and estimated wire loads, as are the keeper
-bench's cells and the strobe bench's amplifiers (*schematic*). The sign-off's table calls every
-row of `signoff/arbor_hold.toml` "schematic", because those parts are. Corners: tt; ss_cold ss
-1.62 V -40 C; ff_hot ff 1.98 V 85 C; sf_cold sf 1.62 V -40 C; fs_hot fs 1.98 V 85 C; sf is the
-kit's section with fast NMOS and slow PMOS. Rows with mismatch take 16 fixed seeds, and the keeper
-row 48 cells at each of two seeds. A negative drop is a 1 that ends above VDD. Where calibration
-is bypassed, the REF pins carry code 19.
+holds it simulates its extracted netlist (capacitance only): macro, startup, write, hold, read,
+margin and standby, marked *extracted* below. The rest of the macro (control, decoders, write
+assist, ladder, selector, feedback supply) is schematic with junction areas and estimated wire
+loads, as are the keeper bench's cells and the strobe bench's amplifiers. The calibration logic
+runs as RTL in Icarus inside the transistor benches, and its standby leakage is taken from its
+routed netlist. The sign-off's table calls every row of `signoff/arbor_hold.toml` "schematic",
+because those parts are. Corners: tt; ss_cold ss 1.62 V -40 C; ff_hot ff 1.98 V 85 C; sf_cold sf
+1.62 V -40 C; fs_hot fs 1.98 V 85 C; sf is the kit's section with fast NMOS and slow PMOS. Rows
+with mismatch take 16 fixed seeds, and the keeper row 48 cells at each of two seeds. A negative
+drop is a 1 that ends above VDD. Where calibration is bypassed, the REF pins carry code 19.
 
-The figures come from one run of `.ci/run` on a clean clone of commit 835f74f, with an empty HOME.
-Every row was met but standby_wake_read (112 of 128 bits), which is now open in `signoff/pending`
-with its cause, and tcltest passed 97 of 97. That run ended SIGNOFF FAIL for arbor_hold, because
-the row was not yet on the pending list, and SIGNOFF PASS for the column.
+The figures come from one run of `.ci/run` on a clean clone of commit d3a308b, with an empty HOME.
+It ended SIGNOFF OPEN for arbor_hold, where only the model and logic-bench rows of
+`signoff/pending` were open, and SIGNOFF PASS for the column, and tcltest passed 154 of 154.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
 | function_typical, function_corners (bits) | 512 | 512 | 512 | 512 | 512 | 512 | extracted | met |
-| read_access (ns) | 8 | 2.50 | 4.03 | 1.91 | 3.65 | 2.20 | extracted | met |
-| write_zero (mV) | 100 | 0.27 | -0.99 | 0.26 | 15.4 | 0.74 | extracted | met |
-| write_one (mV, drop) | 150 | -85 | -6.5 | -90 | 83 | -80 | extracted | met |
-| hold_zero (mV, worst of 16) | 150 | 0.0009 | 0.00002 | 0.20 | 0.00001 | 0.27 | extracted | met |
+| read_access (ns) | 8 | 2.50 | 4.03 | 1.89 | 3.65 | 2.21 | extracted | met |
+| write_zero (mV) | 100 | 0.30 | -1.6 | 0.26 | 17.9 | 0.77 | extracted | met |
+| write_one (mV, drop) | 150 | -85 | 0.05 | -88 | 69 | -80 | extracted | met |
+| hold_zero (mV, worst of 16) | 150 | 0.00 | 0.00 | 0.20 | 0.00 | 0.27 | extracted | met |
 | hold_one (mV, drop, worst of 16) | 200 | -11 | -73 | 0.59 | -70 | 0.12 | extracted | met |
-| read_margin (mV, worst of 16) | 100 | | 215 | | | | extracted | met |
-| read_margin_precal (mV, reported) | | | 255 at code 8 | | | | extracted | reported |
-| active_power (uW) | 500 | 388 | | | | | extracted | met |
-| standby_current (uA) | 2 | | | 0.87 | | | extracted | met |
+| read_margin (mV, worst of 16) | 100 | | 211 | | | | extracted | met |
+| read_margin_precal (mV, reported) | | | 256 at code 8 | | | | extracted | reported |
+| ready (cycles from RST_N rising) | 64 | 42 | 42 | 42 | 42 | 42 | extracted, logic as RTL | met |
+| active_power (uW) | 500 | 397 | | | | | extracted | met |
+| standby_current (uA, macro plus logic) | 2 | | | 1.966 | | | extracted, logic from Liberty | met |
+| logic_reset (unknown outputs) | 0 | 0 | | | | | RTL in Icarus | met |
+| flow_routing (violations) | 0 | 0 | | | | | routed logic | met |
+| flow_setup, flow_hold (ns, worst of slow and fast) | 0 | 1.92, 0.21 | | | | | routed logic | met |
 | function_100mhz (bits, stretch) | 512 | 512 | | | | | extracted | met |
 | hold_zero_1ms, hold_one_1ms (mV, stretch) | 150, 200 | | | 0.13, 0.35 | | | extracted | met |
 | column_rw (bits, `signoff/column.toml`) | 32 | 32 | 32 | 32 | 32 | 32 | extracted | met |
-| ready, model and logic rows | | | | | | | | not built |
+| model_agreement, logic_bench | | | | | | | | not built |
 
-Own rows, added where the specification's corners do not reach the worst case:
+Own rows, added where the specification's corners do not reach the worst case or where a mode
+change needs a figure of its own:
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
@@ -79,62 +85,160 @@ Own rows, added where the specification's corners do not reach the worst case:
 | hold_one_sf_hot | 200 mV drop | 14.5 mV | sf, 85 C, 1.62 V and 1.98 V, 16 seeds |
 | hold_one_settled | 200 mV, drop plus its fall over another ms | 0.59 mV (ff_hot) | every corner, 16 seeds |
 | hold_one_settled_sf_hot | 200 mV | 139 mV | sf, 85 C, both supplies, 16 seeds |
-| write_zero_wake | 100 mV, a 0 written at the first edge allowed after SLEEP falls | -0.74 mV at ss_cold, 15.3 mV at sf_cold | ss_cold, sf_cold |
+| write_zero_wake | 100 mV, a 0 written at the first edge allowed after SLEEP falls | -1.6 mV at ss_cold, 17.7 mV at sf_cold | ss_cold, sf_cold |
 | sae_edge | 0.25 ns, SAE rise at the farthest of 17 amplifiers | 0.18 ns (ss_cold), 0.17 ns at sf_cold, schematic amplifiers | every corner |
-| read_dip | half the margin at the strobe, RBL's dip during a decision | 0.13 of the margin (sf_cold) | every corner |
-| read_margin_fs_cold | 100 mV | 266 | fs, -40 C, 1.62 V, 16 seeds |
+| read_dip | half the margin at the strobe, RBL's dip during a decision | 0.14 of the margin (sf_cold) | every corner |
+| read_margin_fs_cold | 100 mV | 264 | fs, -40 C, 1.62 V, 16 seeds |
 | read_decisions, read_decisions_fs_cold | 10 of 10 right after calibration | 10 of 10 at every seed | ss_cold and fs, -40 C, 1.62 V, 16 seeds |
-| standby_wake_read | 128 bits read back after each wake-up | 112, not met (the first read after the all-zeros sleep gave all ones) | ff_hot |
+| startup_read_back | 32 bits, two rows written and read after READY at the calibrated code | 32 at every corner | every corner, from a supply ramp |
+| startup_vref_to_one, startup_vref_to_zero | 100 mV, VREF at the final code against the replica's bitline at the strobe | 394 mV (fs_hot) and 218 mV (sf_cold) | every corner |
+| standby_wake_read | 128 bits read back from the first edge with READY high after each wake-up | 128 | ff_hot |
+| standby_ready_zeros, standby_ready_ones | READY low through each sleep | low in both | ff_hot |
+| control_wake | 4 reads started after a 200 us sleep, control alone | 4 at every corner | every corner |
+| array_clear | 100 ns from RST_N falling to every storage node below 0.1 V | 30.7 ns (ss_cold), 22.7 ns (sf_cold) | ss_cold, sf_cold |
 
-The write rows ran at every corner, and the write bench times the assist from copies of the cell:
-the WAL pulse lasts at least 2.7 times FP's rise and the gap to WWL rising at least 2.4 times FP's
-fall at ss_cold and sf_cold (8.2 and 10.1 ns of pulse against 2.7 and 3.7 ns of rise). A write
-therefore ends 12.8 and 14.4 ns after the clock edge at ss_cold and sf_cold, inside a 50 MHz
-cycle, and 4.8 ns after it at tt, which the 100 MHz stretch row needs. The address and data latches stay
-shut while an access is under way.
+The write rows ran at every corner, and the write bench times the assist from copies of the cell.
+The WAL pulse lasts 8.3 and 10.1 ns against FP's rise of 3.7 and 5.6 ns at ss_cold and sf_cold,
+and a write ends 13.1 and 14.6 ns after the clock edge there, inside a 50 MHz cycle, and 5.0 ns
+after it at tt, which the 100 MHz stretch row needs. The address and data latches stay shut while an access is under way.
 
-VREF stood up to 8.1 mV from its settled level at the read bench's strobes at fs_hot (7.8 at ff_hot),
-against a budget of 5 mV, because the amplifiers' sampling switches inject charge as SAE rises.
-1 ns before the strobe it was within 0.2 mV (a run of the fs_hot deck with one more measure).
+The startup figures take the replica's bitline at SAE's 50% point at the far end of its wire, as
+the margin bench does. The bitline of a 1 is still falling there, below the level that the
+amplifier sampled, so vref_to_one runs larger than the margin that the search found on that side
+(the trips put the sampled level of the 1 near code 6 at tt, against a final code of 19).
+
+VREF stood up to 8.1 mV from its settled level at the read bench's strobes at fs_hot (7.8 at
+ff_hot), against a budget of 5 mV, because the amplifiers' sampling switches inject charge as SAE
+rises (clean-clone run of 835f74f). 1 ns before the strobe it was within 0.2 mV.
 
 The bench runs at the corners that the locked ones leave out (fast and fs at 85 C and 1.62 V, sf
 at 85 C at both supplies, res_high_po and the MIM at the section opposite the devices) are in
 doc/crossings.rst. Every row met there too, on the schematic column, before the layout; they
-have not been rerun on the extracted column.
+have not been rerun on the extracted column or with the calibration logic.
+
+### Calibration and READY
+
+The calibration logic (`rtl/calibration.sv`) runs on the falling edge of CLK, so every access it
+asks for is taken by the control on the next rising edge and the replica's result is back before
+the falling edge after that. After RST_N rises it writes a 1 into replica row 0 and a 0 into
+replica row 1 (every data column of those rows takes the same value), then finds by binary search
+the highest code at which each row still reads 0. Each of the ten reads follows two cycles in which
+VREF settles from the last code step. The code is set midway between the two trips, VREF is given
+four more cycles, and READY rises, 42 cycles after RST_N at every corner (startup bench). A window of fewer than 10 codes between the 1's trip and the
+0's is refused: the writes and searches run once more, and READY then stays low until the next
+reset.
+
+| Register | Bits | Cleared by |
+|---|---|---|
+| state (READY is its top bit) | 3 | RST_N low or SLEEP high |
+| cycle count (wake-up, settling) | 2 | RST_N low or SLEEP high |
+| search step | 3 | RST_N low or SLEEP high |
+| row under search, retry | 2 | RST_N low or SLEEP high |
+| trial code, found, refused | 7 | RST_N low |
+| 1's trip | 5 | written before use |
+| CAL_BYPASS and REF, latches open while RST_N is low | 6 | |
+
+While READY is low the control ignores WE, RE, ADDR and DIN and takes the logic's own access lines
+instead. SLEEP clears READY and the wake-up count with no clock, and READY rises again on the
+fourth falling edge after SLEEP falls, once FBVDD and VREF are back. A search that SLEEP
+interrupts starts again from its writes after that count. With CAL_BYPASS high at reset the code
+comes from REF and READY rises on the fourth falling edge after RST_N rises.
+
+The logic is simulated in Icarus inside the transistor macro through ngspice's d_cosim. Its inputs
+come through kit buffers (CAL_BYPASS, REF and the replica's output) and bridges that switch at half
+the supply, and each output drives a kit buffer before any analog block. It goes through the kit's
+stock OpenROAD flow (`make flow`, sky130hd, slow and fast Liberty corners with a 5% derate), and
+its routed netlist, fill and tap cells included, gives the Liberty leakage that the standby figure
+adds.
+
+Rules for the pins, as the benches drive them:
+
+- RST_N is low while the supply ramps and for at least 100 ns after VDD is in range. While it is
+  low every WAL row is raised with WWL high, which clears every cell that the ramp left at a mid
+  level to 0 (30.7 ns at ss_cold in the clear bench). The access registers are held cleared too.
+- RST_N, SLEEP, CAL_BYPASS and REF change while CLK is low, from 2 ns after its falling edge to
+  2 ns before it rises, which is the window the flow times their recovery and removal in. The
+  benches release RST_N at a rising edge instead, 10 ns before the logic's next edge, which that
+  window does not cover.
+- CAL_BYPASS and REF are taken while RST_N is low and held until the next reset.
+- The first access comes on a rising edge after READY is high. The scoreboard of every bench that
+  holds the logic fails an access made while READY is low.
 
 ### Standby
 
-Standby at ff_hot, after each pattern has been held 200 us with SLEEP high and the clock stopped
-(clean-clone run):
+The standby bench powers the macro up from a supply ramp with no initial conditions, releases
+RST_N with CAL_BYPASS high, and raises SLEEP straight after READY with no write of its own, so the
+first sleep holds the zeros that the reset left. It then writes ones into every row and sleeps
+again. Each pattern is held 200 us with the clock stopped, at ff_hot (clean-clone run of d3a308b):
 
-| Pattern | Macro | Cells | Periphery | FBVDD |
-|---|---|---|---|---|
-| all zeros | 0.874 uA | 0.775 uA | 0.099 uA | 1.574 V |
-| all ones | 0.037 uA | 0.001 uA | 0.035 uA | 1.453 V |
+| Pattern | Macro | Cells | Periphery | FBVDD | Logic (Liberty) | Total |
+|---|---|---|---|---|---|---|
+| all zeros (272) | 0.931 uA | 0.822 uA | 0.109 uA | 1.685 V | 1.036 uA | 1.966 uA |
+| ones (256) and the replica's zeros (16) | 0.094 uA | 0.050 uA | 0.044 uA | 1.454 V | 1.036 uA | 1.129 uA |
 
-A stored 0 takes about 3 nA from its write bitline through M1, which sets the figure. The cells'
-share comes from two groups of 16 cells held beside the macro on supplies of their own, and the
-periphery's is the rest. The figure holds the transistor macro alone: the calibration logic, whose
-library leakage at ff_100C_1v95 has a budget of 0.7 uA, is not built yet. FBVDD falls slowly with
-all zeros, because only junctions pull it down, and a DC operating point of the whole array put its
-resting level 0.54 V below VDD at ff_hot.
+A stored 0 takes about 3.0 nA from its write bitline through M1, which sets the macro's share. The
+cells' share comes from two groups of 16 cells held beside the macro on supplies of their own, and
+the periphery's is the rest. The logic's share is the ff_100C_1v95 Liberty leakage of its routed
+netlist (2,019 nW over the Liberty's 1.95 V, 215 cells and 382 fill and tap cells), which is 0.34
+uA over the 0.7 uA that the plan set aside for it and leaves 34 nA to the limit. Its 17 flip-flops,
+5 enable flip-flops and 6 latches take 920 nW of it. FBVDD falls slowly with all zeros, because only
+junctions pull it down, and a DC operating point of the whole array put its resting level 0.54 V
+below VDD at ff_hot.
 
-The first access after SLEEP falls, a write or a read, must wait 80 ns (4 cycles at 50 MHz). FBVDD
-is within 10 mV of VDD at most 0.45 ns after SLEEP falls (write bench, sf_cold), and VREF was within 0.3 mV of its settled
-level at the first read after each wake-up at ff_hot.
+READY stayed low through both sleeps, and the first read, on the first rising edge after READY
+rose, came 100 ns after SLEEP fell and read its word right. VREF was within 0.03 mV of its
+settled level at that read. FBVDD is within 10 mV of VDD at most 0.47 ns after SLEEP falls (write
+bench, sf_cold).
+
+The standby and control_wake decks take reltol=3e-4. At the default tolerance ngspice stepped
+across the first clock edges after a sleep faster than a kit flop resolves them, and the read they
+should have started never began (doc/failures/standby-first-read-after-zeros.rst). No other deck
+crosses a long quiet interval, and no other deck takes the setting, so no other figure moved.
 
 No block of the macro is a feedback amplifier or self-biased: FBVDD is set by a diode clamp, not a
 loop, so the specification's stability and start-up checks have nothing to show here.
 
 ### Size and run times
 
-The macro holds 3,092 MOSFETs, 95 res_high_po segments and 35 MIM capacitors. In the clean-clone
-run of 835f74f, with nothing else on the machine, the five macro runs at 50 MHz ran at once and
-took 29 to 31 minutes each and 42 at sf_cold, and the 100 MHz run 27 minutes (from the run
-folders' file times), each with 2.8 GB resident (read from `ps` during the run). The extracted
-columns made them about 45% longer than on the schematic. The whole of `.ci/run` took 71 minutes (4,240 s) on 8 cores, under the 90
-that CI must stay within, though over the 30 that it aims at. The margin bench runs 37 times at
-about 5.5 minutes a run, and is the next thing to shorten.
+Against the 3,092 MOSFETs of the macro before the logic, the control gained 20 gates and a latch
+for the pin gating and the replica's data (about 180 MOSFETs), the top 17 kit buffers at the
+logic's boundary (about 90), and the write assist 17 devices and a gate for the array clear. The
+whole of `.ci/run` on a clean clone of d3a308b took 71 minutes (4,246 s) on 8 cores with 7 runs at
+once, under the 80 minutes that CI must stay within, though over the 30 that it aims at. Another
+macro run shared the machine for its first 15 minutes. The build
+(netlists, layout, logic and the stock flow) took about 4 minutes of it. Run times are from the
+run folders' file times, and memory is the largest resident size that `ps` showed once a minute:
+
+| Bench | Runs | Minutes a run | Core-minutes | Memory a run |
+|---|---|---|---|---|
+| macro (5 corners and 100 MHz) | 6 | 21 to 32 (sf_cold) | 151 | 3.0 GB |
+| margin | 37 | 3.1 to 4.9 | 123 | 1.6 GB |
+| startup | 5 | 10 to 14 (sf_cold) | 54 | 3.0 GB |
+| standby | 1 | 34 | 34 | 3.1 GB |
+| hold | 113 | under 0.1 | 7 | 0.2 GB |
+| control_wake | 5 | 1.1 to 1.4 | 6 | 0.5 GB |
+| strobe, read, write | 15 | 0.8 to 1.3 | 15 | 1.2 GB |
+| clear, keeper, logic, flow figures | 8 | under 1.2 | 3 | 1.1 GB |
+| column configuration (DRC, LVS, column bench, faults) | | | about 2 | |
+
+That is about 395 core-minutes, so a machine with 2 cores would need over three hours, past the
+120 minutes at which a CI run is cut off. The runs at once are taken from the cores and memory
+that `.ci/run` finds (3 GB a run). The standby run is the last to start and ends the run.
+
+The margin bench gives ngspice the macro's step limit (a print step of tclk/80 and a maximum step
+of tclk/20) where it had none and stayed at its 200 ps print step. On the same seeds, the old and
+the new deck gave (runs of the margin bench at each setting, on the control as it stood before
+the pin gating):
+
+| Run | margin_mv old, new | precal_margin_mv old, new | VREF error (mV) old, new | Seconds old, new |
+|---|---|---|---|---|
+| ss_cold seed 1 | 248.3, 247.9 | 258.1, 258.1 | 14.8, 14.6 | 266, 211 |
+| ss_cold seed 2 | 218.0, 217.8 | 259.9, 259.6 | 14.3, 14.3 | 262, 190 |
+| ss_cold seed 3 | 230.8, 230.7 | 262.8, 262.8 | 14.6, 14.6 | 243, 191 |
+| fs, -40 C, 1.62 V, seed 1 | 283.5, 283.5 | 327.3, 331.4 | 10.1, 10.1 | 221, 174 |
+
+dip_to_margin and decisions_correct were the same in every pair, and so were the codes. The gain
+is only about 1.25 times, because most of the time goes into evaluating the devices.
 
 `signoff/pending` gives the reason for every open row and part.
 
@@ -193,7 +297,11 @@ schematic.
 
 The macro bench at the typical corner, the main job:
 
-    make netlist layout && signoff sim signoff/arbor_hold.toml macro --corner tt
+    make netlist layout cosim && signoff sim signoff/arbor_hold.toml macro --corner tt
+
+The calibration logic through the stock flow, which the standby bench's leakage figure reads:
+
+    make flow
 
 The drawn column alone (DRC, LVS, extraction, the column bench and its two faults):
 
@@ -211,5 +319,7 @@ The crossing runs of doc/crossings.rst, outside CI:
 machine, which holds every figure to the specification. Only a run whose last line reads
 SIGNOFF PASS is signed off. Until then `signoff/pending` lists what is still open, and CI prints it.
 
-Other tools the build and the benches use, as installed on the machine: ngspice, xschem, Magic,
-netgen and KLayout (the layout checks and the PNG), the sky130A kit under `PDK_ROOT`, and tclsh with tcltest.
+Other tools the build and the benches use, as installed on the machine: ngspice with d_cosim and
+Icarus Verilog (the logic inside the transistor benches), OpenROAD-flow-scripts under `FLOW_HOME`
+with Yosys and OpenSTA (the flow), xschem, Magic, netgen and KLayout (the layout checks and the
+PNG), the sky130A kit under `PDK_ROOT`, and tclsh with tcltest.
