@@ -180,7 +180,8 @@ A stored 0 takes about 3.0 nA from its write bitline through M1, which sets the 
 cells' share comes from two groups of 16 cells held beside the macro on supplies of their own, and
 the periphery's is the rest. The logic's share is the ff_100C_1v95 Liberty leakage of its routed
 netlist (2,019 nW over the Liberty's 1.95 V, 215 cells and 382 fill and tap cells), which is 0.34
-uA over the 0.7 uA that the plan set aside for it and leaves 34 nA to the limit. Its 17 flip-flops,
+uA over the 0.7 uA set aside for it (arbor-hold architecture, Budgets) and leaves 34 nA to the
+limit. Its 17 flip-flops,
 5 enable flip-flops and 6 latches take 920 nW of it. FBVDD falls slowly with all zeros, because only
 junctions pull it down, and a DC operating point of the whole array put its resting level 0.54 V
 below VDD at ff_hot.
