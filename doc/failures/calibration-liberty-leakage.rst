@@ -15,7 +15,7 @@ We changed three things:
 
 - The window and the midpoint are worked out in the cycle after the last read, from registers, so
   the amplifier's output only clears a bit of the trial code (setup slack 1.9 ns).
-- Every register resets to 0, so each is a dfrtn_1 with no clock inverter.
+- Every register with a reset resets to 0, so each is a dfrtn_1 with no clock inverter.
 - The flow maps sums to plain gates (no adder map) and places without timing-driven buffering.
 
 The routed logic now leaks 2,019 nW (1.04 uA, the same two steps). The standby figure at ff_hot is
