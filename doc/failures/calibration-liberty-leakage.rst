@@ -7,9 +7,9 @@ aside for it (arbor-hold architecture, Budgets). With the macro's 0.93 uA that i
 uA of the specification. It held 22 flip-flops, 6 latches and 189 cells in all. Timing repair had
 added 17 buf_4, several of them on the code bits that the replica's amplifier output sets. That
 output arrives 5 ns after the rising edge and then ran through the midpoint adder into the trial
-code within half a cycle (0.15 ns of setup slack at the slow corner). Four set flip-flops for non-
-zero reset values each brought a clock inverter, and the half and full adders of the kit leak 17 to
-18 nW each.
+code within half a cycle (0.15 ns of setup slack at the slow corner). Four set flip-flops for
+non-zero reset values each brought a clock inverter, and the half and full adders of the kit leak 17
+to 18 nW each.
 
 We changed three things:
 
