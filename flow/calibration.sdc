@@ -12,13 +12,13 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports clk]
 set_load 0.02 [all_outputs]
 
 # INPUTS
-# The pins, SLEEP and RST_N included, change while CLK is low, from 2 ns after its falling edge
-# to 2 ns before it rises, and the logic takes them on the next falling edge. The replica's
-# amplifier output is valid at most 5 ns after CLK rises and is taken on the falling edge that
-# follows.
+# The pins, SLEEP and RST_N included, change from 2 ns after a falling edge of CLK up to the next
+# rising edge, and the logic takes them on the falling edge after that. The benches release RST_N
+# at a rising edge. The replica's amplifier output is valid at most 5 ns after CLK rises and is
+# taken on the falling edge that follows.
 set pins [get_ports {rst_n sleep cal_bypass ref_code[*]}]
 set_input_delay -min 2 -clock clk -clock_fall $pins
-set_input_delay -max 8 -clock clk -clock_fall $pins
+set_input_delay -max 10 -clock clk -clock_fall $pins
 set_input_delay -max 5 -clock clk [get_ports replica_q]
 set_input_delay -min 0 -clock clk [get_ports replica_q]
 

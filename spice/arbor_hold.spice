@@ -20,13 +20,13 @@ xctl CLK SLEEP RST_N READY WE RE ADDR0 ADDR1 ADDR2 ADDR3
 * bridges switch at half the supply with no band between levels, because an unknown between 0
 * and 1 gives Verilog two edges for every one of CLK. The bridges take their levels from the
 * corner's supply, not from VDD as it ramps, and each output drives a kit cell first.
-xbypass_in CAL_BYPASS VSS VSS VDD VDD bypass_buffered sky130_fd_sc_hd__buf_1
+xbypass_in CAL_BYPASS VSS VSS VDD VDD bypass_buffered sky130_fd_sc_hd__buf_1 $ the logic's input stage, as on REF and QR
 xref0_in REF0 VSS VSS VDD VDD ref0_buffered sky130_fd_sc_hd__buf_1
 xref1_in REF1 VSS VSS VDD VDD ref1_buffered sky130_fd_sc_hd__buf_1
 xref2_in REF2 VSS VSS VDD VDD ref2_buffered sky130_fd_sc_hd__buf_1
 xref3_in REF3 VSS VSS VDD VDD ref3_buffered sky130_fd_sc_hd__buf_1
 xref4_in REF4 VSS VSS VDD VDD ref4_buffered sky130_fd_sc_hd__buf_1
-xreplica_in QR VSS VSS VDD VDD replica_buffered sky130_fd_sc_hd__buf_1
+xreplica_in QR VSS VSS VDD VDD replica_buffered sky130_fd_sc_hd__buf_1 $ lightly loads the replica's latch, as DOUT's buf_2 does the others
 
 .model logic_input adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model logic_output dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=300p t_fall=300p)
@@ -38,16 +38,16 @@ alogic [clk_d rst_n_d sleep_d bypass_d ref4_d ref3_d ref2_d ref1_d ref0_d replic
 alogic_out [code4_d code3_d code2_d code1_d code0_d ready_d cal_we_d cal_re_d cal_row_d cal_data_d]
 + [code4_bridge code3_bridge code2_bridge code1_bridge code0_bridge ready_bridge cal_we_bridge cal_re_bridge cal_row_bridge cal_data_bridge] logic_output
 
-xcode0_out code0_bridge VSS VSS VDD VDD CODE0 sky130_fd_sc_hd__buf_2
+xcode0_out code0_bridge VSS VSS VDD VDD CODE0 sky130_fd_sc_hd__buf_2 $ the selector's inverter and one level of gates
 xcode1_out code1_bridge VSS VSS VDD VDD CODE1 sky130_fd_sc_hd__buf_2
 xcode2_out code2_bridge VSS VSS VDD VDD CODE2 sky130_fd_sc_hd__buf_2
 xcode3_out code3_bridge VSS VSS VDD VDD CODE3 sky130_fd_sc_hd__buf_2
 xcode4_out code4_bridge VSS VSS VDD VDD CODE4 sky130_fd_sc_hd__buf_2
 xready_out ready_bridge VSS VSS VDD VDD READY sky130_fd_sc_hd__buf_4 $ 20 gates of the control and the pin
-xcal_we_out cal_we_bridge VSS VSS VDD VDD CAL_WE sky130_fd_sc_hd__buf_2
+xcal_we_out cal_we_bridge VSS VSS VDD VDD CAL_WE sky130_fd_sc_hd__buf_2 $ one gate of the control's pin gating
 xcal_re_out cal_re_bridge VSS VSS VDD VDD CAL_RE sky130_fd_sc_hd__buf_2
 xcal_row_out cal_row_bridge VSS VSS VDD VDD CAL_ROW sky130_fd_sc_hd__buf_2
-xcal_data_out cal_data_bridge VSS VSS VDD VDD CAL_DATA sky130_fd_sc_hd__buf_2
+xcal_data_out cal_data_bridge VSS VSS VDD VDD CAL_DATA sky130_fd_sc_hd__buf_2 $ 16 data gates and the replica's latch
 
 * ROWS
 xwdec RA0 RA1 RA2 RA3 WWL_EN WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDD VSS row_decoder

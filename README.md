@@ -156,10 +156,9 @@ Rules for the pins, as the benches drive them:
 - RST_N is low while the supply ramps and for at least 100 ns after VDD is in range. While it is
   low every WAL row is raised with WWL high, which clears every cell that the ramp left at a mid
   level to 0 (30.7 ns at ss_cold in the clear bench). The access registers are held cleared too.
-- RST_N, SLEEP, CAL_BYPASS and REF change while CLK is low, from 2 ns after its falling edge to
-  2 ns before it rises, which is the window the flow times their recovery and removal in. The
-  benches release RST_N at a rising edge instead, 10 ns before the logic's next edge, which that
-  window does not cover.
+- RST_N, SLEEP, CAL_BYPASS and REF change from 2 ns after a falling edge of CLK up to the next
+  rising edge, the window in which the flow times their setup, hold, recovery and removal. SLEEP
+  changes only while CLK is low, and the benches release RST_N at a rising edge.
 - CAL_BYPASS and REF are taken while RST_N is low and held until the next reset.
 - The first access comes on a rising edge after READY is high. The scoreboard of every bench that
   holds the logic fails an access made while READY is low.
