@@ -266,7 +266,7 @@ at tt and sf_cold.
      - Benches that sleep take an accuracy that resolves every flop edge after a quiet interval,
        chosen by run time on a deck of the control alone.
      - Own row control_wake at every corner (4 of 4 reads), standby_wake_read at ff_hot (128 of
-       128 bits), clean-clone run of d3a308b.
+       128 bits), clean-clone run of 66eeeb0.
    * - 26
      - A bench that holds RST_N high from time zero never resets the logic, and with the pins
        ignored while READY is low its first accesses are lost.
@@ -275,7 +275,7 @@ at tt and sf_cold.
        edge and starts its accesses once READY is high. The scoreboard fails any access made
        while READY is low.
      - The macro, standby and startup benches with the scoreboard's READY check (no access before
-       READY in any run of d3a308b's clean-clone run).
+       READY in any run of the clean-clone run of 66eeeb0).
    * - 27
      - A logic that samples SLEEP on CLK cannot see a sleep with the clock stopped, so READY stays
        high and a read on the first edge after SLEEP falls meets VREF 0.2 V above its code.
@@ -290,7 +290,7 @@ at tt and sf_cold.
      - costs
      - The startup bench stops after READY and two rows read back. The margin bench, the largest
        sum of run time, takes steps as large as the macro's.
-     - The clean-clone run of d3a308b took 71 minutes with the five startup runs (10 to 14
+     - The clean-clone run of 66eeeb0 took 61 minutes with the five startup runs (9 to 13
        minutes each); the README keeps its run table.
    * - 29
      - CAL_BYPASS or REF changed while READY is high moves VREF under every later read.

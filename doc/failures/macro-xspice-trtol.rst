@@ -6,6 +6,6 @@ The first macro run at tt with the calibration logic in d_cosim took 53 minutes 
 the circuit it lowers the truncation-error factor from 7 to 1 for the whole circuit, so every
 transistor of the macro is stepped more finely. The macro and startup decks now set the control
 variable xtrtol to 7, which keeps the factor every transistor bench has run at, and in the
-clean-clone run of d3a308b the macro runs took 21 to 32 minutes and the startup runs 10 to 14.
+clean-clone run of 66eeeb0 the macro runs took 19 to 31 minutes and the startup runs 9 to 13.
 The standby deck keeps the lowered factor together with its reltol of 3e-4, the setting with
 which it read every bit after both sleeps.

@@ -51,7 +51,7 @@ because those parts are. Corners: tt; ss_cold ss 1.62 V -40 C; ff_hot ff 1.98 V 
 with mismatch take 16 fixed seeds, and the keeper row 48 cells at each of two seeds. A negative
 drop is a 1 that ends above VDD. Where calibration is bypassed, the REF pins carry code 19.
 
-The figures come from one run of `.ci/run` on a clean clone of commit d3a308b, with an empty HOME.
+The figures come from one run of `.ci/run` on a clean clone of commit 66eeeb0, with an empty HOME.
 It ended SIGNOFF OPEN for arbor_hold, where only the model and logic-bench rows of
 `signoff/pending` were open, and SIGNOFF PASS for the column, and tcltest passed 154 of 154.
 
@@ -168,7 +168,7 @@ Rules for the pins, as the benches drive them:
 The standby bench powers the macro up from a supply ramp with no initial conditions, releases
 RST_N with CAL_BYPASS high, and raises SLEEP straight after READY with no write of its own, so the
 first sleep holds the zeros that the reset left. It then writes ones into every row and sleeps
-again. Each pattern is held 200 us with the clock stopped, at ff_hot (clean-clone run of d3a308b):
+again. Each pattern is held 200 us with the clock stopped, at ff_hot (clean-clone run of 66eeeb0):
 
 | Pattern | Macro | Cells | Periphery | FBVDD | Logic (Liberty) | Total |
 |---|---|---|---|---|---|---|
@@ -203,27 +203,28 @@ loop, so the specification's stability and start-up checks have nothing to show 
 Against the 3,092 MOSFETs of the macro before the logic, the control gained 20 gates and a latch
 for the pin gating and the replica's data (about 180 MOSFETs), the top 17 kit buffers at the
 logic's boundary (about 90), and the write assist 17 devices and a gate for the array clear. The
-whole of `.ci/run` on a clean clone of d3a308b took 71 minutes (4,246 s) on 8 cores with 7 runs at
-once, under the 80 minutes that CI must stay within, though over the 30 that it aims at. Another
-macro run shared the machine for its first 15 minutes. The build
+whole of `.ci/run` on a clean clone of 66eeeb0 took 61 minutes (3,637 s) on 8 cores with 7 runs at
+once and nothing else on the machine, under the 80 minutes that CI must stay within, though over
+the 30 that it aims at. An earlier clean-clone run of d3a308b, whose figures were the same, took
+71 minutes while another macro run shared the machine for its first 15. The build
 (netlists, layout, logic and the stock flow) took about 4 minutes of it. Run times are from the
 run folders' file times, and memory is the largest resident size that `ps` showed once a minute:
 
 | Bench | Runs | Minutes a run | Core-minutes | Memory a run |
 |---|---|---|---|---|
-| macro (5 corners and 100 MHz) | 6 | 21 to 32 (sf_cold) | 151 | 3.0 GB |
-| margin | 37 | 3.1 to 4.9 | 123 | 1.6 GB |
-| startup | 5 | 10 to 14 (sf_cold) | 54 | 3.0 GB |
-| standby | 1 | 34 | 34 | 3.1 GB |
-| hold | 113 | under 0.1 | 7 | 0.2 GB |
-| control_wake | 5 | 1.1 to 1.4 | 6 | 0.5 GB |
-| strobe, read, write | 15 | 0.8 to 1.3 | 15 | 1.2 GB |
-| clear, keeper, logic, flow figures | 8 | under 1.2 | 3 | 1.1 GB |
+| macro (5 corners and 100 MHz) | 6 | 19 to 31 (sf_cold) | 145 | 3.0 GB |
+| margin | 37 | 2.9 to 4.3 | 116 | 1.6 GB |
+| startup | 5 | 9 to 13 (sf_cold) | 50 | 3.0 GB |
+| standby | 1 | 30 | 30 | 3.1 GB |
+| hold | 113 | under 0.1 | 6 | 0.2 GB |
+| control_wake | 5 | 0.9 to 1.1 | 5 | 0.5 GB |
+| strobe, read, write | 15 | 0.9 to 1.2 | 15 | 1.2 GB |
+| clear, keeper, logic, flow figures | 8 | under 1.1 | 2 | 1.1 GB |
 | column configuration (DRC, LVS, column bench, faults) | | | about 2 | |
 
-That is about 395 core-minutes, so a machine with 2 cores would need over three hours, past the
+That is about 370 core-minutes, so a machine with 2 cores would need about three hours, past the
 120 minutes at which a CI run is cut off. The runs at once are taken from the cores and memory
-that `.ci/run` finds (3 GB a run). The standby run is the last to start and ends the run.
+that `.ci/run` finds (3 GB a run). The 30-minute standby run starts only after the rows ahead of it and is the last to end.
 
 The margin bench gives ngspice the macro's step limit (a print step of tclk/80 and a maximum step
 of tclk/20) where it had none and stayed at its 200 ps print step. On the same seeds, the old and
