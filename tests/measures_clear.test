@@ -17,6 +17,12 @@ test clear-time {RST_N falling to the slowest node below 0.1 V} -body {
     spice::near [spice::figure $known clear_ns] 27.6
 } -result 1
 
+# clear_first_slowest.sp: the same with the first saved node the slowest, crossing 0.1 V at
+# 45.85 ns, so that the pick of the last node holds in either order.
+test clear-first-slowest {the first saved node the slowest} -body {
+    spice::near [spice::figure [spice::figures [deck clear_first_slowest]] clear_ns] 35.75
+} -result 1
+
 test clear-row {RST_N falling to WAL0 at 90%} -body {
     spice::near [spice::figure $known wal_rise_ns] 1.9
 } -result 1

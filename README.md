@@ -53,7 +53,9 @@ drop is a 1 that ends above VDD. Where calibration is bypassed, the REF pins car
 
 The figures come from one run of `.ci/run` on a clean clone of commit 66eeeb0, with an empty HOME.
 It ended SIGNOFF OPEN for arbor_hold, where only the model and logic-bench rows of
-`signoff/pending` were open, and SIGNOFF PASS for the column, and tcltest passed 154 of 154.
+`signoff/pending` were open, and SIGNOFF PASS for the column, and tcltest passed 154 of 154. A
+test of the clear measure with its slowest node first, added after that run, makes 155, all of
+which pass in `make test`.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
