@@ -89,3 +89,18 @@ crossing-%: netlist
 
 clean:
 	rm -rf build
+
+# MODEL
+# Parameter packages of the real-number model from the model bench at each corner. Each run has
+# its own folder, so `make -j2 model-params` runs two corners at a time.
+MODEL_CONFIG ?= signoff/arbor_hold.toml
+MODEL_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+
+.PHONY: model-params $(addprefix model-params-,$(MODEL_CORNERS))
+
+model-params: $(addprefix model-params-,$(MODEL_CORNERS))
+
+$(addprefix model-params-,$(MODEL_CORNERS)): model-params-%: netlist layout
+	@mkdir -p build/model_params model/params
+	signoff sim $(MODEL_CONFIG) model --corner $* --out build/model_params/$* > build/model_params/$*.log 2>&1 || { tail -20 build/model_params/$*.log; exit 1; }
+	tclsh scripts/model_bench.tcl install $(MODEL_CONFIG) $* build/model_params/$* model/params/$*.sv

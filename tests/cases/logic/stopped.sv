@@ -1,0 +1,3 @@
+module stopped;
+  initial $fatal(1, "stopped");
+endmodule
