@@ -87,6 +87,59 @@ crossing-%: netlist
 	    cp -r build/signoff/crossings.sim.$*/spec/$* build/crossings/$*-$$corner; \
 	done
 
+# RECORDS
+# Runs too long for CI, the datasheet's plots and the records made with the model, each in a
+# folder of its own under build/records that doc/datasheet.rst and doc/model_records.rst name.
+# The record configuration is a copy of the sign-off's whose read, margin and hold decks also
+# write the plotted waveforms, and the noise deck's copy drops the [spice] options (KLU breaks
+# .noise). The standby corners take 30 minutes and 3.1 GB each, so run them with make -j4.
+RECORDS := build/records
+RECORDS_CONFIG := $(RECORDS)/arbor_hold.toml
+STANDBY_CORNERS := tt ss_cold sf_cold fs_hot ff_hot
+SHMOO_VDD := 1.62 1.8 1.98
+SHMOO_TEMP := -40 27 85
+MODEL_RUNS := $(foreach vdd,$(SHMOO_VDD),$(foreach temp,$(SHMOO_TEMP),$(RECORDS)/model_$(vdd)_$(temp)))
+
+.PHONY: records records-transistor records-standby records-model records-shmoo records-offsets plots
+
+records: records-transistor records-standby records-model plots
+
+$(RECORDS_CONFIG): signoff/arbor_hold.toml scripts/record_decks.tcl benches/read.sp benches/margin.sp benches/hold.sp
+	tclsh scripts/record_decks.tcl $(RECORDS)
+
+records-transistor: netlist layout cosim $(RECORDS_CONFIG)
+	signoff sim $(RECORDS_CONFIG) read --corner tt --out $(RECORDS)/read_tt
+	signoff sim $(RECORDS_CONFIG) margin --corner tt --samples 0 --out $(RECORDS)/margin_tt
+	signoff sim $(RECORDS_CONFIG) hold --corner tt --samples 0 --out $(RECORDS)/hold_tt
+	signoff sim $(RECORDS_CONFIG) hold --corner ff_hot --samples 0 --out $(RECORDS)/hold_ff_hot
+	signoff sim $(RECORDS)/noise/arbor_hold.toml sense_noise --corner tt --out $(RECORDS)/noise_tt
+	signoff sim $(RECORDS_CONFIG) macro --corner tt --at fclk_mhz=100 --out $(RECORDS)/macro_100mhz
+
+records-standby: $(addprefix records-standby-,$(STANDBY_CORNERS))
+
+records-standby-%: netlist layout cosim flow $(RECORDS_CONFIG)
+	signoff sim $(RECORDS_CONFIG) standby --corner $* --out $(RECORDS)/standby_$*
+
+# One model bench run at each supply and temperature of the shmoo, at tt. The one at 1.8 V and
+# 27 C also gives the offsets' sigma.
+records-model: records-shmoo records-offsets
+
+$(RECORDS)/model_%: netlist layout cosim $(RECORDS_CONFIG)
+	signoff sim $(RECORDS_CONFIG) model --corner tt --at vdd=$(word 1,$(subst _, ,$*)) --at temp=$(word 2,$(subst _, ,$*)) --out $@
+
+records-shmoo: $(MODEL_RUNS)
+	tclsh scripts/model_records.tcl shmoo $(RECORDS)/shmoo $(MODEL_RUNS)
+
+records-offsets: $(RECORDS)/model_1.8_27
+	tclsh scripts/model_records.tcl offsets $(RECORDS)/offsets $<
+
+# gnuplot-nox is the one package the plots need beyond the build's tools.
+plots: build/layout/column.gds
+	@command -v gnuplot > /dev/null || { apt-get update && apt-get install -y gnuplot-nox; }
+	tclsh scripts/plots.tcl
+	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=doc/layout_cell.png -rd width=500 -rd window=0,13.7,10,20.55
+	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=doc/layout_sense_amp.png -rd width=350 -rd window=0,-33.9,10,-13.6
+
 clean:
 	rm -rf build
 

@@ -1,0 +1,5 @@
+arbor-hold test deck
+.include ../spice/array.spice
+.control
+run
+.endc
