@@ -493,6 +493,6 @@ room, are budgets of the plan rather than limits, or were not run:
 - The crossing runs of doc/crossings.rst were made on the schematic column before the layout, and
   have not been rerun on the extracted column or with the calibration logic.
 - Only the data column is drawn, so the macro's area is not known beyond the array.
-- The model has no write timing, and its search finds the 1's trip five to seven codes lower than
+- The model has no write timing, and its search finds the 1's trip four to seven codes lower than
   the transistors do (doc/failures/model-one-below-ladder.rst), so its calibration record is wider
   on that side than the macro.

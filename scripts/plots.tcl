@@ -228,10 +228,10 @@ proc plots::plot_margin {} {
         set ylabel "margin at the strobe (mV)"
         set xrange [-0.5:31.5]
         set grid
-        set key at graph 0.5, graph 0.98 center top
+        set key outside right top
         set title "Margin of one read of a 1 and a 0 against every tap, tt (final code CODE)"
         set arrow from CODE, graph 0 to CODE, graph 1 nohead dt 2 lw 2
-        set label "calibrated code" at CODE, graph 0.95 offset 1,0
+        set label "calibrated code" at CODE, graph 0.05 offset 1,0
         plot 'DATA' using 1:2 with linespoints lw 2 title "VREF above the 1's RBL", \
              '' using 1:3 with linespoints lw 2 title "0's RBL above VREF", \
              100 with lines dt 3 lw 2 title "limit, 100 mV"

@@ -76,7 +76,8 @@ which pass in `make test`.
 | function_100mhz (bits, stretch) | 512 | 512 | | | | | extracted | met |
 | hold_zero_1ms, hold_one_1ms (mV, stretch) | 150, 200 | | | 0.13, 0.35 | | | extracted | met |
 | column_rw (bits, `signoff/column.toml`) | 32 | 32 | 32 | 32 | 32 | 32 | extracted | met |
-| model_agreement, logic_bench | | | | | | | | not built |
+| model_agreement (%, read access, model against transistors) | 20 | 7.9 | 8.0 | 8.1 | 7.9 | 8.7 | model, transistor read extracted | met |
+| logic_bench (failures) | 0 | 0 | | | | | model, logic as RTL | met |
 
 Own rows, added where the specification's corners do not reach the worst case or where a mode
 change needs a figure of its own:
@@ -117,6 +118,49 @@ The bench runs at the corners that the locked ones leave out (fast and fs at 85 
 at 85 C at both supplies, res_high_po and the MIM at the section opposite the devices) are in
 doc/crossings.rst. Every row met there too, on the schematic column, before the layout; they
 have not been rerun on the extracted column or with the calibration logic.
+
+### Model and logic bench
+
+The real-number model (`model/arbor_hold.sv`) has the macro's pins and READY, and instantiates
+`rtl/calibration.sv` as it is, so it runs the same search as the transistors. It reads like its
+equations: the read bitline falls at the cell's read current into the bitline's capacitance
+once RWL falls, the amplifiers sample it and decide against VREF with their offsets in a time
+that grows with the log of the shrinking input, VREF steps between evenly spaced taps with the
+selector's time constant, the control's delays come from a deck of the control with the read
+decoder, and written levels, the hold of a 0 and a 1 and the standby current by pattern are
+levels and time constants. The `model` bench runs ten short block decks through the sign-off's
+header and netlist at the corner (control, cell, bitline, sampled level, amplifier delay, offset
+over eight fixed seeds, ladder and selector, write, hold, standby), writes the parameter package,
+runs the model through the read bench's sequence in Icarus, runs the read bench's circuit, and
+prints access_error_pct. No parameter is carried over from an earlier run. `make model-params`
+writes the packages of all five corners into `model/params/`, which the logic bench reads. The
+tt figure in the table is from the clean-clone run below; the other corners are from
+`make -j2 model-params` at 73d5a52 (build/model_params), where only tt is a locked row.
+
+The model's read is 8% fast at every corner, mostly because its control deck loads SAE with a
+lumped wire. Its trips do not match the transistors as closely: the model finds the 1's trip at
+codes 0 to 7 across the corners where the margin bench finds 7 to 11, and the 0's at 31 where the
+transistors give 29 or 30, so the model's calibration lands one or two codes lower and its
+margin on the 1's side is wider than the macro's (doc/failures/model-one-below-ladder.rst). The
+model has no write timing, so its shmoo cannot show a write that outlasts its cycle.
+
+The logic bench (`tb/calibration_bench.sv`, run by `scripts/logic_bench.tcl` with the reset test)
+runs 13 self-checking cases in the model once with each corner's parameters: the normal search
+at the model's trips, checked against the midpoint and 42 cycles, with a checkerboard and its
+inverse through the pins; trips at code 0 and 31; crossed, equal and narrow windows (READY stays
+low after exactly one retry, 4 writes and 20 reads) and a window of exactly 10 codes, which is
+taken; SLEEP high at reset release; SLEEP with the clock stopped, during a search and with READY
+high (READY falls with no clock edge, and the search restarts after the wake-up count); CAL_BYPASS
+and REF changed with READY high (code and VREF stay); a bypassed reset; pin accesses while READY
+is low (no write lands, DOUT does not follow). Two planted faults guard them: SLEEP that clears
+the logic only on a clock edge (`tests/faults/logic_sleep_on_clock.patch`, caught by the logic
+bench and not by the reset test) and a SAE wire drawn in poly (`tests/faults/sae_wire_poly.patch`,
+which slows the transistor read to 3.71 ns at tt while every block deck stays put, 37.9% against
+the model).
+
+The datasheet (`doc/datasheet.rst`) and the records made with the model (`doc/model_records.rst`:
+a shmoo of supply, temperature and clock, and the calibration over 1,000 offset draws) come from
+runs outside CI that each names.
 
 ### Calibration and READY
 
@@ -317,6 +361,13 @@ The tests, which check every measurement include on small decks of known wavefor
 The crossing runs of doc/crossings.rst, outside CI:
 
     make crossings
+
+The model's parameter packages at every corner, then the datasheet's runs, the model's records
+and the plots (the five standby corners take 30 minutes and 3.1 GB each, so run those with
+`make -j4 records-standby`; `make plots` installs Debian's gnuplot-nox if it is missing):
+
+    make -j2 model-params
+    make records
 
 `make signoff` runs the whole sign-off, as CI does. The project needs the `signoff` command on the
 machine, which holds every figure to the specification. Only a run whose last line reads
