@@ -112,7 +112,8 @@ capacitance extraction) with the rest of the macro as schematic, *schematic*, or
 real-number model. Where the logic takes part it runs as RTL in Icarus inside ngspice. Figures
 come from two sets of runs:
 
-- CC: the clean-clone run of ``.ci/run`` on commit 66eeeb0, as quoted in the README.
+- CC: the clean-clone run of ``.ci/run`` on commit 3a71a9d, as quoted in the README, whose
+  transistor figures equal those of the earlier run of 66eeeb0.
 - R: runs made for this datasheet, each in its own folder under ``build/records`` (named in
   brackets), the transistor runs with the working tree at e3352c4 and the model and logic runs at
   73d5a52. The circuits of both are those of 66eeeb0. They were made with ``signoff sim
@@ -277,7 +278,7 @@ benches are the nominal device without mismatch (``--samples 0``).
      -
      -
      - model
-     - R (model_1.8_27)
+     - CC, and R (model_1.8_27)
    * - Logic bench failures
      - 0
      - 0
@@ -286,7 +287,7 @@ benches are the nominal device without mismatch (``--samples 0``).
      -
      -
      - model
-     - R (logic)
+     - CC, and R (logic)
 
 A negative drop is a 1 that ends above VDD. The margin is VREF against the bitline at the strobe
 for the weaker of a 1 and a 0. ss_cold leaves the least of it, and CC gives that row at ss_cold
@@ -371,7 +372,8 @@ bitline through M1 at ff_hot, which sets the macro's share with all zeros, and t
 leakage is the largest single part of the total there. At both cold corners the leakage that
 would pull FBVDD down is too small, so FBVDD stays near VDD in standby (up to 22 mV above it), which
 costs nothing there. The periphery at ss_cold draws 108 nA in both patterns, against 2 nA at tt
-and 0.2 nA at sf_cold. Its source was not traced.
+and 0.2 nA at sf_cold. Its source has not been found yet
+(doc/failures/standby-periphery-ss_cold.rst).
 
 Active power
 ------------
@@ -477,8 +479,8 @@ The plots are made by ``scripts/plots.tcl`` with gnuplot from the runs that each
 What is not met
 ---------------
 
-Every row of the specification is met in the runs above, and ``signoff/pending`` lists only the
-parts that this datasheet and doc/model_records.rst supply. The points below are met with little
+Every row of the specification is met in the runs above, and ``signoff/pending`` is empty (CC
+ended SIGNOFF PASS). The points below are met with little
 room, are budgets of the plan rather than limits, or were not run:
 
 - Standby at ff_hot is 1.966 uA (CC) against 2 uA. The logic's Liberty leakage there, 1.036 uA,

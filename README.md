@@ -51,11 +51,11 @@ because those parts are. Corners: tt; ss_cold ss 1.62 V -40 C; ff_hot ff 1.98 V 
 with mismatch take 16 fixed seeds, and the keeper row 48 cells at each of two seeds. A negative
 drop is a 1 that ends above VDD. Where calibration is bypassed, the REF pins carry code 19.
 
-The figures come from one run of `.ci/run` on a clean clone of commit 66eeeb0, with an empty HOME.
-It ended SIGNOFF OPEN for arbor_hold, where only the model and logic-bench rows of
-`signoff/pending` were open, and SIGNOFF PASS for the column, and tcltest passed 154 of 154. A
-test of the clear measure with its slowest node first, added after that run, makes 155, all of
-which pass in `make test`.
+The figures come from one run of `.ci/run` on a clean clone of commit 3a71a9d, with an empty HOME.
+It ended SIGNOFF PASS for arbor_hold, with `signoff/pending` empty and both planted faults of the
+configuration caught, and SIGNOFF PASS for the column, and tcltest passed 232 of 232. Every figure
+of the transistor benches equals that of the earlier clean-clone run of 66eeeb0, made before the
+model and its benches.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -134,7 +134,7 @@ over eight fixed seeds, ladder and selector, write, hold, standby), writes the p
 runs the model through the read bench's sequence in Icarus, runs the read bench's circuit, and
 prints access_error_pct. No parameter is carried over from an earlier run. `make model-params`
 writes the packages of all five corners into `model/params/`, which the logic bench reads. The
-tt figure in the table is from the clean-clone run below; the other corners are from
+tt figure in the table is from the clean-clone run of 3a71a9d; the other corners are from
 `make -j2 model-params` at 73d5a52 (build/model_params), where only tt is a locked row.
 
 The model's read is 8% fast at every corner, mostly because its control deck loads SAE with a
@@ -214,7 +214,7 @@ Rules for the pins, as the benches drive them:
 The standby bench powers the macro up from a supply ramp with no initial conditions, releases
 RST_N with CAL_BYPASS high, and raises SLEEP straight after READY with no write of its own, so the
 first sleep holds the zeros that the reset left. It then writes ones into every row and sleeps
-again. Each pattern is held 200 us with the clock stopped, at ff_hot (clean-clone run of 66eeeb0):
+again. Each pattern is held 200 us with the clock stopped, at ff_hot (clean-clone runs of 66eeeb0 and 3a71a9d, the same figures):
 
 | Pattern | Macro | Cells | Periphery | FBVDD | Logic (Liberty) | Total |
 |---|---|---|---|---|---|---|
@@ -249,27 +249,31 @@ loop, so the specification's stability and start-up checks have nothing to show 
 Against the 3,092 MOSFETs of the macro before the logic, the control gained 20 gates and a latch
 for the pin gating and the replica's data (about 180 MOSFETs), the top 17 kit buffers at the
 logic's boundary (about 90), and the write assist 17 devices and a gate for the array clear. The
-whole of `.ci/run` on a clean clone of 66eeeb0 took 61 minutes (3,637 s) on 8 cores with 7 runs at
-once and nothing else on the machine, under the 80 minutes that CI must stay within, though over
-the 30 that it aims at. An earlier clean-clone run of d3a308b, whose figures were the same, took
-71 minutes while another macro run shared the machine for its first 15. The build
-(netlists, layout, logic and the stock flow) took about 4 minutes of it. Run times are from the
-run folders' file times, and memory is the largest resident size that `ps` showed once a minute:
+whole of `.ci/run` on a clean clone of 3a71a9d took 72 minutes (4,313 s) on 8 cores with 7 runs at
+once, under the 80 minutes that CI must stay within, though over the 30 that it aims at. For its
+first 35 minutes two or three other ngspice runs (margin and model decks outside CI) shared the
+machine, so its benches ran slower than in the clean-clone run of 66eeeb0, which took 61 minutes
+(3,637 s) with nothing else on the machine and had neither the model bench nor the faults of
+this configuration. The build (netlists, layout, logic and the stock flow) took about 4 minutes.
+Run times are from each run folder's first and last file times in the run of 3a71a9d, and memory
+is the largest resident size that `ps` showed once a minute:
 
 | Bench | Runs | Minutes a run | Core-minutes | Memory a run |
 |---|---|---|---|---|
-| macro (5 corners and 100 MHz) | 6 | 19 to 31 (sf_cold) | 145 | 3.0 GB |
-| margin | 37 | 2.9 to 4.3 | 116 | 1.6 GB |
-| startup | 5 | 9 to 13 (sf_cold) | 50 | 3.0 GB |
-| standby | 1 | 30 | 30 | 3.1 GB |
+| macro (5 corners and 100 MHz) | 6 | 23 to 35 (sf_cold) | 170 | 3.0 GB |
+| margin | 37 | 3.2 to 5.1 | 138 | 1.6 GB |
+| startup | 5 | 12 to 17 (sf_cold) | 66 | 3.0 GB |
+| standby | 1 | 38 | 38 | 3.1 GB |
 | hold | 113 | under 0.1 | 6 | 0.2 GB |
-| control_wake | 5 | 0.9 to 1.1 | 5 | 0.5 GB |
-| strobe, read, write | 15 | 0.9 to 1.2 | 15 | 1.2 GB |
-| clear, keeper, logic, flow figures | 8 | under 1.1 | 2 | 1.1 GB |
+| control_wake | 5 | 1.3 to 1.8 | 7 | 0.5 GB |
+| strobe, read, write | 15 | 0.7 to 1.5 | 14 | 1.2 GB |
+| model (block decks, model, transistor read) | 1 | 2.1 | 2 | 1.2 GB |
+| clear, keeper, logic, flow figures | 8 | under 1.2 | 3 | 1.1 GB |
+| faults (model and logic rows again) | 2 | | 2 | 1.2 GB |
 | column configuration (DRC, LVS, column bench, faults) | | | about 2 | |
 
-That is about 370 core-minutes, so a machine with 2 cores would need about three hours, past the
-120 minutes at which a CI run is cut off. The runs at once are taken from the cores and memory
+That is about 450 core-minutes on a shared machine (about 370 on a quiet one), so a machine with
+2 cores would need three hours or more, past the 120 minutes at which a CI run is cut off. The runs at once are taken from the cores and memory
 that `.ci/run` finds (3 GB a run). The 30-minute standby run starts only after the rows ahead of it and is the last to end.
 
 The margin bench gives ngspice the macro's step limit (a print step of tclk/80 and a maximum step
