@@ -65,6 +65,14 @@ proc model_bench::error_pct {model transistor} {
     return [expr {100.0 * abs($model - $transistor) / $transistor}]
 }
 
+# The slower of the reads of a 1 and a 0, as the read bench takes it.
+proc model_bench::slower {one zero} {
+    if {![is_number $one] || ![is_number $zero]} {
+        error "access times must be numbers: $one and $zero"
+    }
+    return [expr {$one > $zero ? $one : $zero}]
+}
+
 # The sample standard deviation of at least two values.
 proc model_bench::spread {values} {
     set count [llength $values]
@@ -243,7 +251,7 @@ proc model_bench::model_read {package} {
     if {$status || [regexp -nocase {fatal|error} $log]} {
         error "model read failed: [string trim $log]"
     }
-    return [figures $log {access1_ns access0_ns access_ns}]
+    return [figures $log {access1_ns access0_ns}]
 }
 
 proc model_bench::run {} {
@@ -326,7 +334,8 @@ proc model_bench::run {} {
     write_file $package [package_text $parameters $::env(SIGNOFF_CORNER)]
 
     # MODEL AGAINST TRANSISTORS
-    set model [dict get [model_read $package] access_ns]
+    set read [model_read $package]
+    set model [slower [dict get $read access1_ns] [dict get $read access0_ns]]
     set transistor [dict get [simulate read [file join $root benches read.sp] {access_ns}] access_ns]
     foreach {name value} $parameters {
         puts "param_$name = $value"

@@ -34,10 +34,23 @@ test model-figures-twice {one figure printed with two values is refused} -body {
 } -returnCodes error -match glob -result {sense_delay_ns printed twice*}
 
 test model-figures-model-read {the model's read as the Icarus bench prints it} -body {
-    dict get [model_bench::figures [case read_model.txt] {access1_ns access0_ns access_ns}] access_ns
-} -result 2.3000
+    set read [model_bench::figures [case read_model.txt] {access1_ns access0_ns}]
+    model_bench::slower [dict get $read access1_ns] [dict get $read access0_ns]
+} -result 2.3
 
 # ERROR ARITHMETIC
+test model-slower-zero {the 0 slower than the 1} -body {
+    model_bench::slower 2.267 2.3
+} -result 2.3
+
+test model-slower-one {the 1 slower than the 0} -body {
+    model_bench::slower 2.5 2.1
+} -result 2.5
+
+test model-slower-garbled {a read time that is not a number is refused} -body {
+    model_bench::slower 2.5 nan
+} -returnCodes error -match glob -result {*must be numbers*}
+
 test model-error-low {a model 0.2 ns fast of 2.5 ns is 8% off} -body {
     near [model_bench::error_pct 2.3 2.5] 8.0
 } -result 1

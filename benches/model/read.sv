@@ -69,7 +69,6 @@ module read_model;
     access0_ns = fall_ns - edge_ns[3];
     $display("access1_ns = %.4f", access1_ns);
     $display("access0_ns = %.4f", access0_ns);
-    $display("access_ns = %.4f", access1_ns > access0_ns ? access1_ns : access0_ns);
     $finish;
   end
 

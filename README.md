@@ -53,7 +53,9 @@ drop is a 1 that ends above VDD. Where calibration is bypassed, the REF pins car
 
 The figures come from one run of `.ci/run` on a clean clone of commit 3a71a9d, with an empty HOME.
 It ended SIGNOFF PASS for arbor_hold, with `signoff/pending` empty and both planted faults of the
-configuration caught, and SIGNOFF PASS for the column, and tcltest passed 232 of 232. Every figure
+configuration caught, and SIGNOFF PASS for the column, and tcltest passed 232 of 232 (tests of the
+model bench's measurement files on known waveforms, added after that run, make 256, all of which
+pass in `make test`; that commit has had no clean-clone run). Every figure
 of the transistor benches equals that of the earlier clean-clone run of 66eeeb0, made before the
 model and its benches.
 
@@ -135,7 +137,8 @@ runs the model through the read bench's sequence in Icarus, runs the read bench'
 prints access_error_pct. No parameter is carried over from an earlier run. `make model-params`
 writes the packages of all five corners into `model/params/`, which the logic bench reads. The
 tt figure in the table is from the clean-clone run of 3a71a9d; the other corners are from
-`make -j2 model-params` at 73d5a52 (build/model_params), where only tt is a locked row.
+`make -j2 model-params` (build/model_params) on the commit that adds the model's measurement
+tests, where the tt figure came out the same (7.87%) and only tt is a locked row.
 
 The model's read is 8% fast at every corner, mostly because its control deck loads SAE with a
 lumped wire. Its trips do not match the transistors as closely: the model finds the 1's trip at
