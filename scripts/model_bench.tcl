@@ -1,7 +1,8 @@
 # Usage: tclsh scripts/model_bench.tcl
 #        tclsh scripts/model_bench.tcl install CONFIG CORNER OUT DESTINATION
-# Prints access_model_ns, access_transistor_ns and access_error_pct, and each model parameter
-# as param_NAME.
+# Prints access_model_ns, access_transistor_ns and access_error_pct, the same for the committed
+# package of the corner (access_committed_ns, committed_error_pct), and each model parameter as
+# param_NAME.
 
 namespace eval model_bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -239,15 +240,24 @@ proc model_bench::package_text {parameters corner} {
     return $text
 }
 
+# The package of a corner that make model-params wrote and the logic bench reads.
+proc model_bench::committed_package {root corner} {
+    set path [file join $root model params $corner.sv]
+    if {![file exists $path]} {
+        error "no committed parameter package for $corner: $path"
+    }
+    return $path
+}
+
 # MODEL READ
-proc model_bench::model_read {package} {
+proc model_bench::model_read {package {name model_read}} {
     variable root
     set folder $::env(SIGNOFF_DIR)
-    set compiled [file join $folder model_read.vvp]
+    set compiled [file join $folder $name.vvp]
     exec iverilog -g2012 -o $compiled $package [file join $root model arbor_hold.sv] \
         [file join $root rtl calibration.sv] [file join $root benches model read.sv] 2>@1
-    set status [catch {exec vvp -n $compiled > [file join $folder model_read.log] 2>@1} message]
-    set log [read_file [file join $folder model_read.log]]
+    set status [catch {exec vvp -n $compiled > [file join $folder $name.log] 2>@1} message]
+    set log [read_file [file join $folder $name.log]]
     if {$status || [regexp -nocase {fatal|error} $log]} {
         error "model read failed: [string trim $log]"
     }
@@ -337,12 +347,20 @@ proc model_bench::run {} {
     set read [model_read $package]
     set model [slower [dict get $read access1_ns] [dict get $read access0_ns]]
     set transistor [dict get [simulate read [file join $root benches read.sp] {access_ns}] access_ns]
+
+    # The committed package is held to the same transistor read, so that a package made before a
+    # change of the circuit or of its simulated views fails here.
+    set read [model_read [committed_package $root $::env(SIGNOFF_CORNER)] committed_read]
+    set committed [slower [dict get $read access1_ns] [dict get $read access0_ns]]
+
     foreach {name value} $parameters {
         puts "param_$name = $value"
     }
     puts "access_model_ns = $model"
     puts "access_transistor_ns = $transistor"
     puts "access_error_pct = [error_pct $model $transistor]"
+    puts "access_committed_ns = $committed"
+    puts "committed_error_pct = [error_pct $committed $transistor]"
 }
 
 # INSTALL

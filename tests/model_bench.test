@@ -162,4 +162,14 @@ test model-install-missing {a corner that did not run is refused} -body {
     model_bench::install signoff/arbor_hold.toml ss_cold [file join $here cases model run] [file join [temporaryDirectory] installed_missing.sv]
 } -returnCodes error -match glob -result {couldn't open*}
 
+# COMMITTED PACKAGE
+test model-committed-package {the corner's package under model/params} -body {
+    set root [file join $here cases model committed]
+    string equal [model_bench::committed_package $root tt] [file join $root model params tt.sv]
+} -result 1
+
+test model-committed-missing {a corner with no committed package is refused} -body {
+    model_bench::committed_package [file join $here cases model committed] ss_cold
+} -returnCodes error -match glob -result {no committed parameter package for ss_cold*}
+
 cleanupTests
