@@ -340,7 +340,9 @@ proc model_bench::run {} {
         hold1_tau_us [lindex $hold1 1] \
         standby_ones_ua [dict get $results standby_ones_ua] \
         standby_zeros_ua [dict get $results standby_zeros_ua]]
-    set package [file join $folder arbor_hold_params.sv]
+    # The package takes its final name only once every read below has run, so that a run that
+    # stopped early leaves nothing for install to copy.
+    set package [file join $folder trial_params.sv]
     write_file $package [package_text $parameters $::env(SIGNOFF_CORNER)]
 
     # MODEL AGAINST TRANSISTORS
@@ -361,6 +363,7 @@ proc model_bench::run {} {
     puts "access_error_pct = [error_pct $model $transistor]"
     puts "access_committed_ns = $committed"
     puts "committed_error_pct = [error_pct $committed $transistor]"
+    file rename -force $package [file join $folder arbor_hold_params.sv]
 }
 
 # INSTALL

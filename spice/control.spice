@@ -108,13 +108,15 @@ xwwl_enable wwl_stop write_active VSS VSS VDD VDD WWL_EN sky130_fd_sc_hd__and2b_
 xwal_enable wal_stop wal_start VSS VSS VDD VDD WAL_EN sky130_fd_sc_hd__and2b_2 $ the row drivers' inverter and 30 fF
 
 * READ PULSE CHAIN
-* The strobe delay is the length of the strobe chain alone (3 stages, 1.1 ns at tt).
-* Stages are added or removed there without touching anything else. clkdlybuf4s50_1
-* tracks the row decoder across corners, while dlygate4sd3_1 is as fast at ss_cold
-* as at ff_hot in the kit models and would strobe before the row has fallen.
+* The strobe delay is the length of the strobe chain alone (3 stages, the row low 0.5 to
+* 1.3 ns before SAE). Stages are added or removed there without touching anything else.
+* clkdlybuf4s50_1 tracks the row decoder across corners, while dlygate4sd3_1 is as fast at
+* ss_cold as at ff_hot in the kit models and would strobe before the row has fallen. A late
+* strobe is no safer: the longer the row is low, the further the unselected 1s of a column
+* that reads 1 pull their own rows down, and with them the bitline of a 0 in another column.
 xstrobe_delay1 read_active VSS VSS VDD VDD strobe_delay1 sky130_fd_sc_hd__clkdlybuf4s50_1
 xstrobe_delay2 strobe_delay1 VSS VSS VDD VDD strobe_delay2 sky130_fd_sc_hd__clkdlybuf4s50_1
-xstrobe_delay3 strobe_delay2 VSS VSS VDD VDD strobe sky130_fd_sc_hd__clkdlybuf4s50_1
+xstrobe_delay3 strobe_delay2 VSS VSS VDD VDD strobe sky130_fd_sc_hd__clkdlybuf4s15_1 $ trim stage, a full one left a 0 at sf_cold read as 1
 xsense_delay1 strobe VSS VSS VDD VDD sense_delay1 sky130_fd_sc_hd__dlygate4sd3_1 $ SAE high about 1.5 ns
 xsense_delay2 sense_delay1 VSS VSS VDD VDD sense_delay2 sky130_fd_sc_hd__dlygate4sd3_1
 xsense_delay3 sense_delay2 VSS VSS VDD VDD sense_delay3 sky130_fd_sc_hd__dlygate4sd3_1
