@@ -92,7 +92,8 @@ crossing-%: netlist
 # folder of its own under build/records that doc/datasheet.rst and doc/model_records.rst name.
 # The record configuration is a copy of the sign-off's whose read, margin and hold decks also
 # write the plotted waveforms, and the noise deck's copy drops the [spice] options (KLU breaks
-# .noise). The standby corners take 30 minutes and 3.1 GB each, so run them with make -j4.
+# .noise). The standby corners take 55 to 70 minutes (sf_cold) and 3.1 GB each, five at once on
+# 8 cores, so run them with make -j4 or as many as the cores and memory allow.
 RECORDS := build/records
 RECORDS_CONFIG := $(RECORDS)/arbor_hold.toml
 STANDBY_CORNERS := tt ss_cold sf_cold fs_hot ff_hot
@@ -119,8 +120,11 @@ records-transistor: netlist layout cosim $(RECORDS_CONFIG)
 
 records-standby: $(addprefix records-standby-,$(STANDBY_CORNERS))
 
+# The sign-off holds standby_current to 2 uA at every corner it runs, and fs_hot, where the
+# specification sets no limit, misses it with the logic's ff Liberty, so missed rows are printed
+# and do not stop the records.
 records-standby-%: netlist layout cosim flow $(RECORDS_CONFIG)
-	signoff sim $(RECORDS_CONFIG) standby --corner $* --out $(RECORDS)/standby_$*
+	signoff sim $(RECORDS_CONFIG) standby --corner $* --out $(RECORDS)/standby_$* > $(RECORDS)/standby_$*.log 2>&1 || grep '^row' $(RECORDS)/standby_$*.log
 
 # One model bench run at each supply and temperature of the shmoo, at tt. The one at 1.8 V and
 # 27 C also gives the offsets' sigma.

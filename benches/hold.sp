@@ -26,8 +26,8 @@ rsae SAE_S SAE 300
 * WRITES
 * Row i is written in cycle i+1 with i mod 2. Word line and assist line come from sources
 * behind 300 Ohm, about a row driver. The assist pulse (10 ns) and its gap to the word line
-* (3.7 ns) cover the control's at sf_cold, its slowest corner (9.3 ns and 1.8 ns), and the data
-* changes 5 ns before each edge, clear of the word line.
+* (3.7 ns) are close to the control's at sf_cold, its slowest corner (10.8 ns and 1.9 ns), and the
+* data changes 5 ns before each edge, clear of the word line.
 vwen WEN_S 0 pulse(0 {vdd} {tclk+0.3n} {tedge} {tedge} 15n {tclk} 16)
 rwen WEN_S WEN 300
 vd D_S 0 pulse(0 {vdd} {2*tclk-5n} {tedge} {tedge} {tclk-tedge} {2*tclk} 8)

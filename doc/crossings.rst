@@ -56,10 +56,8 @@ Cell and write path
 
 The write bench covers the cell, the write driver, the write decoder, the write assist, the
 control's write chain and the feedback supply. The hold bench covers the cell's retention, with
-16 mismatch samples at each crossing. Both ran on commit 28a9bb0, whose cell, write path and
-feedback supply are those of the final design except that the copy of the cell in the write chain
-took its M3 from VDD (it now takes it from FBVDD, which is within a few millivolts of VDD while a
-write runs).
+16 mismatch samples at each crossing. Both ran on the circuits of ddc46c3, with the drawn
+column extracted and the kit cells simulated from their extracted layouts.
 
 .. list-table::
    :header-rows: 1
@@ -73,40 +71,42 @@ write runs).
      - hold1_drop_v worst of 16 (V)
      - settled 1 drop (V)
    * - ff_hot_low
-     - 0.00030
-     - -0.082
-     - 0.00030
-     - 0.19, 0.98
+     - 0.0015
+     - -0.072
+     - 0.0015
+     - -0.11, 0.92
      - 0.00017
-     - 0.00065
-     - 0.00065
+     - 0.00056
+     - 0.00056
    * - fs_hot_low
-     - 0.00090
-     - -0.071
-     - 0.00090
-     - 0.06, 1.20
-     - 0.00020
-     - 0.00017
-     - 0.00017
+     - 0.0045
+     - -0.065
+     - 0.0045
+     - -0.34, 1.16
+     - 0.00025
+     - 0.00012
+     - 0.00012
    * - sf_hot_low
-     - 0.00071
-     - -0.084
-     - 0.00071
-     - 0.66, 1.08
-     - 0.0000087
-     - 0.015
-     - 0.057
+     - 0.0067
+     - -0.074
+     - 0.0067
+     - 0.56, 0.89
+     - 0.0000050
+     - 0.014
+     - 0.131
    * - sf_hot_high
-     - 0.000088
-     - -0.103
-     - 0.000088
-     - 0.30, 0.87
-     - 0.000011
-     - 0.016
-     - 0.061
+     - 0.00066
+     - -0.091
+     - 0.00066
+     - 0.13, 0.76
+     - 0.0000063
+     - 0.015
+     - 0.139
 
 The specification's limits are 0.1 V for a written 0, 0.15 V for a written 1's drop, 0.15 V for a
-stored 0 and 0.2 V for a stored 1's drop. A negative drop is a 1 that ends above VDD.
+stored 0 and 0.2 V for a stored 1's drop. A negative drop is a 1 that ends above VDD. FP's rise
+runs from WAL rising, and is negative where M3 lifts FP before WAL is halfway up, as it does when
+hot with fast PMOS.
 
 Read path
 ---------
@@ -115,7 +115,7 @@ The read bench covers the precharge, the sense amplifier, the read decoder, the 
 chain, the ladder and the selector with the MIM on VREF. The margin bench adds the code search
 against the replica at the passive crossings.
 
-The read and margin benches ran on the circuits of commit 83b5286.
+The read and margin benches ran on the circuits of ddc46c3.
 
 .. list-table::
    :header-rows: 1
@@ -123,17 +123,17 @@ The read and margin benches ran on the circuits of commit 83b5286.
    * - Corner
      - Read access, 1 and 0 (ns)
    * - ff_hot_low
-     - 2.54, 2.45
+     - 2.99, 3.01
    * - fs_hot_low
-     - 3.04, 2.90
+     - 3.70, 3.67
    * - sf_hot_low
-     - 3.04, 2.94
+     - 3.66, 3.71
    * - sf_hot_high
-     - 2.04, 2.01
+     - 2.49, 2.51
    * - ss_cold_rc_low
-     - 3.88, 3.71
+     - 4.75, 4.74
    * - ff_hot_rc_high
-     - 1.78, 1.73
+     - 2.14, 2.13
 
 The specification's limit on read access is 8 ns.
 
@@ -147,19 +147,18 @@ The specification's limit on read access is 8 ns.
      - RBL dip (mV)
      - Worst VREF error at a strobe (mV)
    * - ss_cold_rc_low
-     - 2, 17
-     - 283, 285
+     - 5, 17
+     - 266, 267
      - 10 of 10
      - 0
-     - 7.7
+     - 6.3
    * - ff_hot_rc_high
-     - 6, 19
-     - 321, 306
+     - 12, 21
+     - 139, 244
      - 10 of 10
      - 0
-     - 20.2
+     - 20.1
 
-At both passive crossings the search for the 0 ran off the top of the ladder (code 32), which
-is normal for a 0 that has not moved, so the final code is the midpoint against the end of the
-range. The worst VREF error is taken over every strobe of the search, each of which follows a
-code step by one idle cycle. The margin figures are nominal, without mismatch.
+At both passive crossings the 0's trip was code 30. The worst VREF error is taken over every
+strobe of the search. The margin figures are nominal, without mismatch, and the margin before
+calibration is taken at code 8.

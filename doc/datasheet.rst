@@ -10,7 +10,7 @@ calibration logic a stored 1 and a stored 0 to read after reset. The logic searc
 of the res_high_po reference ladder for the trip point of each, sets the code midway and raises
 READY.
 
-A write takes one cycle and a read takes one cycle, with data out 2.5 ns after the clock edge at
+A write takes one cycle and a read takes one cycle, with data out 2.9 ns after the clock edge at
 tt. The macro is specified at 50 MHz and runs at 100 MHz at tt.
 
 Pins
@@ -63,9 +63,9 @@ edge before that and hold them until the next falling edge.
 ============= ============================ ========================================================
 Operation     Cycles                       Time
 ============= ============================ ========================================================
-Write         1                            ends 5.0 ns after the edge at tt, 13.1 ns at ss_cold and
-                                           14.6 ns at sf_cold
-Read          1                            DOUT valid 2.50 ns after the edge at tt, 4.03 ns at
+Write         1                            ends 5.9 ns after the edge at tt, 14.6 ns at ss_cold and
+                                           16.4 ns at sf_cold
+Read          1                            DOUT valid 2.87 ns after the edge at tt, 4.74 ns at
                                            ss_cold (the slowest corner)
 Calibration   42 from RST_N rising         840 ns at 50 MHz, at every corner
 Bypass        READY on the 4th falling     70 ns after RST_N rises with a rising edge, at 50 MHz
@@ -75,17 +75,17 @@ Wake-up       READY on the 4th falling     the first access 80 to 88 ns after SL
 ============= ============================ ========================================================
 
 In a write the selected WWL falls about 1 ns after the edge, and the row's write-assist line (WAL)
-is pulsed high while WWL is low (8.3 ns at ss_cold and 10.1 ns at sf_cold), which lets the cell
+is pulsed high while WWL is low (9.0 ns at ss_cold and 10.8 ns at sf_cold), which lets the cell
 finish a written 0. In a read the precharge ends at the edge, the selected RWL falls and each
-stored 1 discharges its bitline, and SAE rises from a delay chain of kit cells (1.8 ns after the
-edge at tt). RWL rises again with SAE. Both pulses come from delay chains rather than from the
-falling edge, so the same timing serves 100 MHz.
+stored 1 discharges its bitline, and SAE rises from a delay chain of kit cells (2.15 ns after the
+edge at tt, from the model bench's control deck). RWL rises again with SAE. Both pulses come from
+delay chains rather than from the falling edge, so the same timing serves 100 MHz.
 
 Pin rules
 ~~~~~~~~~
 
 - RST_N must be low from time zero through the supply ramp and for at least 100 ns after VDD is in
-  range. While it is low every cell is cleared to 0 (30.7 ns at ss_cold), so no cell stays at the
+  range. While it is low every cell is cleared to 0 (30.8 ns at ss_cold), so no cell stays at the
   mid level that the ramp leaves.
 - RST_N, SLEEP, CAL_BYPASS and REF change from 2 ns after a falling edge of CLK up to the next
   rising edge. RST_N is released at a rising edge in every bench, so the logic takes it on the
@@ -109,14 +109,13 @@ Results
 
 Each figure is marked by the netlist that made it: *extracted* for the drawn data column (its
 capacitance extraction) with the rest of the macro as schematic, *schematic*, or *model* for the
-real-number model. Where the logic takes part it runs as RTL in Icarus inside ngspice. Figures
-come from two sets of runs:
+real-number model. The kit's standard cells in every transistor figure are simulated from the
+kit's layouts as extracted (junctions and wiring, capacitance only). Where the logic takes part it
+runs as RTL in Icarus inside ngspice. Figures come from two sets of runs:
 
-- CC: the clean-clone run of ``.ci/run`` on commit 3a71a9d, as quoted in the README, whose
-  transistor figures equal those of the earlier run of 66eeeb0.
+- CC: the clean-clone run of ``.ci/run`` on commit 0b62503, as quoted in the README.
 - R: runs made for this datasheet, each in its own folder under ``build/records`` (named in
-  brackets), the transistor runs with the working tree at e3352c4 and the model and logic runs at
-  73d5a52. The circuits of both are those of 66eeeb0. They were made with ``signoff sim
+  brackets), on the circuits of ddc46c3, which are those of 0b62503. They were made with ``signoff sim
   build/records/arbor_hold.toml BENCH --corner C --out build/records/NAME``, the configuration
   being the copy that ``make records`` writes, and ``make records`` repeats them.
 
@@ -146,29 +145,29 @@ benches are the nominal device without mismatch (``--samples 0``).
      - CC
    * - Read access (ns)
      - 8
-     - 2.50
-     - 4.03
-     - 1.89
-     - 3.65
-     - 2.21
+     - 2.87
+     - 4.74
+     - 2.15
+     - 4.25
+     - 2.52
      - extracted
      - CC, and R (read_tt) at tt
    * - Written 0 (mV)
      - 100
+     - 0.49
+     - -12.4
      - 0.30
-     - -1.6
-     - 0.26
-     - 17.9
-     - 0.77
+     - 36.6
+     - 0.91
      - extracted
      - CC
    * - Written 1, drop below VDD (mV)
      - 150
-     - -85
-     - 0.05
-     - -88
-     - 69
-     - -80
+     - -84
+     - 45
+     - -87
+     - 8.5
+     - -81
      - extracted
      - CC
    * - Stored 0 after 200 us (mV)
@@ -192,7 +191,7 @@ benches are the nominal device without mismatch (``--samples 0``).
    * - Read margin after calibration (mV)
      - 100
      -
-     - 211
+     - 217
      -
      -
      -
@@ -200,7 +199,7 @@ benches are the nominal device without mismatch (``--samples 0``).
      - CC
    * - Read margin, nominal device (mV)
      -
-     - 280
+     - 279
      -
      -
      -
@@ -209,8 +208,8 @@ benches are the nominal device without mismatch (``--samples 0``).
      - R (margin_tt)
    * - Read margin before calibration, code 8 (mV)
      -
-     - 267
-     - 256
+     - 285
+     - 257
      -
      -
      -
@@ -227,7 +226,7 @@ benches are the nominal device without mismatch (``--samples 0``).
      - CC
    * - Active power at 50 MHz (uW)
      - 500
-     - 397
+     - 438
      -
      -
      -
@@ -236,7 +235,7 @@ benches are the nominal device without mismatch (``--samples 0``).
      - CC
    * - Active power at 100 MHz (uW)
      -
-     - 716
+     - 795
      -
      -
      -
@@ -272,7 +271,7 @@ benches are the nominal device without mismatch (``--samples 0``).
      - CC, and R (hold_ff_hot)
    * - Model read access against transistors (%)
      - 20
-     - 7.9
+     - 7.8
      -
      -
      -
@@ -287,7 +286,7 @@ benches are the nominal device without mismatch (``--samples 0``).
      -
      -
      - model
-     - CC, and R (logic)
+     - CC
 
 A negative drop is a 1 that ends above VDD. The margin is VREF against the bitline at the strobe
 for the weaker of a 1 and a 0. ss_cold leaves the least of it, and CC gives that row at ss_cold
@@ -329,39 +328,39 @@ own, and is below 0.1 nA where the table says so.
      - Total, worse pattern
      - Run
    * - tt
-     - 4.25 (2.02)
-     - 1.21 (0.90)
+     - 4.23 (2.02)
+     - 1.18 (0.90)
      - 1.723, 1.535
      - 0.40
-     - 4.65
+     - 4.63
      - standby_tt
    * - ss_cold
-     - 108.1 (0.13)
+     - 108.0 (0.13)
      - 108.0 (below 0.1)
      - 1.627, 1.633
      - 0.08
-     - 108.2
+     - 108.1
      - standby_ss_cold
    * - ff_hot
-     - 930.6 (821.8)
-     - 93.5 (49.7)
+     - 930.8 (821.8)
+     - 93.7 (49.7)
      - 1.685, 1.454
      - 1,035.5
-     - 1,966.1
+     - 1,966.3
      - standby_ff_hot
    * - sf_cold
-     - 0.31 (0.13)
-     - 0.24 (below 0.1)
+     - 0.29 (0.13)
+     - 0.20 (below 0.1)
      - 1.626, 1.642
      - 0.12
-     - 0.43
+     - 0.41
      - standby_sf_cold
    * - fs_hot
-     - 1,040.8 (736.0)
-     - 95.8 (44.2)
+     - 1,040.9 (736.0)
+     - 96.0 (44.2)
      - 1.650, 1.405
      - 1,035.5
-     - 2,076.3
+     - 2,076.4
      - standby_fs_hot
 
 The ff_hot run gave the same 1.966 uA as CC. Every run also read 128 of 128 bits back on the first
@@ -371,8 +370,8 @@ Only the ff_hot figure is held to the 2 uA limit. A stored 0 takes about 3 nA fr
 bitline through M1 at ff_hot, which sets the macro's share with all zeros, and the logic's Liberty
 leakage is the largest single part of the total there. At both cold corners the leakage that
 would pull FBVDD down is too small, so FBVDD stays near VDD in standby (up to 22 mV above it), which
-costs nothing there. The periphery at ss_cold draws 108 nA in both patterns, against 2 nA at tt
-and 0.2 nA at sf_cold. Its source has not been found yet
+costs nothing there. The periphery at ss_cold draws 108 nA in both patterns, against at most
+2.2 nA at tt and 0.3 nA at sf_cold. Its source has not been found yet
 (doc/failures/standby-periphery-ss_cold.rst).
 
 Active power
@@ -380,8 +379,9 @@ Active power
 
 The macro bench writes and reads a checkerboard and its inverse, alternating a write and a read
 each cycle, with CAL_BYPASS high and code 19 on REF, and averages the supply current over the
-accesses. At tt it drew 397 uW at 50 MHz (CC) and 716 uW at 100 MHz (R, macro_100mhz),
-against 500 uW at 50 MHz.
+accesses. At tt it drew 438 uW at 50 MHz (CC) and 795 uW at 100 MHz (R, macro_100mhz),
+against 500 uW at 50 MHz. The calibration logic runs in Icarus, so its own switching is not
+included.
 
 Read noise
 ----------
@@ -405,7 +405,7 @@ parts:
   1.02 mV rms.
 
 Together the estimate is 1.33 mV rms at the amplifier's input, against the worst read margin of
-211 mV (ss_cold, CC) and 280 mV for the nominal device at tt, so the margin is more than 150 times
+217 mV (ss_cold, CC) and 279 mV for the nominal device at tt, so the margin is more than 150 times
 the noise. Flicker noise, 1.3 uV/rtHz at 1 kHz, moves far slower than a read and acts as a small
 offset. The bitline's own kT/C when its precharge turns off, and the noise of the cell's read
 current, are not in this estimate.
@@ -457,7 +457,7 @@ The plots are made by ``scripts/plots.tcl`` with gnuplot from the runs that each
 
    Margin against the code, from one read of a 1 and one of a 0 at the calibrated code (18) at tt
    (R, margin_tt). Each tap is taken at the two strobes, so the lines show what each code would
-   have left. The search lands where both sides keep more than 280 mV.
+   have left. The search lands where both sides keep 279 mV or more.
 
 .. figure:: hold.png
 
@@ -487,13 +487,12 @@ room, are budgets of the plan rather than limits, or were not run:
   is 0.34 uA over the 0.7 uA that the plan set aside for it (arbor-hold architecture, Budgets).
 - At fs_hot, where no limit applies, the total with the ff_100C_1v95 Liberty for the logic is
   2.076 uA, over 2 uA. With tt_100C_1v80 instead the logic takes 0.126 uA and the total is
-  1.166 uA.
-- VREF stood up to 8.1 mV from its settled level at the read bench's strobes at fs_hot (CC of
-  835f74f), against a budget of 5 mV, because the amplifiers' sampling switches inject charge as
-  SAE rises. It was within 0.2 mV 1 ns before the strobe.
-- Active power at 100 MHz is 716 uW. The 500 uW limit applies at 50 MHz, where it is 397 uW.
-- The crossing runs of doc/crossings.rst were made on the schematic column before the layout, and
-  have not been rerun on the extracted column or with the calibration logic.
+  1.167 uA.
+- VREF stood up to 7.9 mV from its settled level at the read bench's strobes at ff_hot (CC),
+  against a budget of 5 mV, because the amplifiers' sampling switches inject charge as
+  SAE rises.
+- Active power at 100 MHz is 795 uW. The 500 uW limit applies at 50 MHz, where it is 438 uW.
+- The crossing runs of doc/crossings.rst hold no calibration logic.
 - Only the data column is drawn, so the macro's area is not known beyond the array.
 - The model has no write timing, and its search finds the 1's trip four to seven codes lower than
   the transistors do (doc/failures/model-one-below-ladder.rst), so its calibration record is wider

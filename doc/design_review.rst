@@ -311,6 +311,12 @@ at tt and sf_cold.
      - blocks
      - While RST_N is low every WAL row is raised with WWL high, so every FP rises and M5 clears
        SN to 0. The access registers are cleared while RST_N is low.
-     - Own row array_clear (30.7 ns at ss_cold); the startup bench from a supply ramp with no
+     - Own row array_clear (30.8 ns at ss_cold); the startup bench from a supply ramp with no
        initial conditions, 32 of 32 bits at every corner, and the standby bench's first sleep
        straight after READY.
+   * - 47
+     - Kit cells simulated as netlists without junctions or wiring, so the model read 28% fast of
+       them as drawn at tt.
+     - blocks
+     - Kit cells extracted in every bench, strobe chain retimed, packages remade.
+     - model_committed_agreement; read_access at sf_cold.

@@ -7,11 +7,13 @@ its search is the one the macro runs, and it takes every parameter from a packag
 bench writes from block simulations at one supply and temperature. Each record below names the
 model bench runs it used. Both are repeated by ``make records-model``.
 
-The parameter runs were made at 73d5a52 with ``signoff sim build/records/arbor_hold.toml model
---corner tt --at vdd=V --at temp=T --out build/records/model_V_T``, the configuration being the
-copy that ``make records`` writes from ``signoff/arbor_hold.toml``. The run at 1.8 V and 27 C is
-the tt corner. At the nine points the model bench's read access agreed with the transistor read
-within 6.4 to 9.2 % (``access_error_pct``, 7.9 % at tt against the limit of 20 %).
+The parameter runs were made on the circuits of ddc46c3 with ``signoff sim
+build/records/arbor_hold.toml model --corner tt --at vdd=V --at temp=T --out
+build/records/model_V_T``, the configuration being the copy that ``make records`` writes from
+``signoff/arbor_hold.toml``, with the kit cells simulated from their extracted layouts. The run at
+1.8 V and 27 C is the tt corner. At the nine points the model bench's read access agreed with the
+transistor read within 7.0 to 9.1 % (``access_error_pct``, 7.8 % at tt against the limit of
+20 %).
 
 Shmoo
 -----
@@ -40,69 +42,68 @@ build/records/shmoo build/records/model_V_T ...`` over the nine parameter runs
      - -40
      - 25, 50, 75, 100, 150
      - 200, 250, 300
-     - 3.06
+     - 3.51
      - 16
    * - 1.62
      - 27
      - 25, 50, 75, 100, 150
      - 200, 250, 300
-     - 2.95
+     - 3.37
      - 16
    * - 1.62
      - 85
      - 25, 50, 75, 100, 150
      - 200, 250, 300
-     - 2.92
+     - 3.32
      - 16
    * - 1.8
      - -40
      - 25 to 200
      - 250, 300
-     - 2.29
+     - 2.62
      - 16
    * - 1.8
      - 27
-     - 25 to 200
-     - 250, 300
-     - 2.31
+     - 25 to 150
+     - 200, 250, 300
+     - 2.65
      - 16
    * - 1.8
      - 85
-     - 25 to 200
-     - 250, 300
-     - 2.35
+     - 25 to 150
+     - 200, 250, 300
+     - 2.68
      - 17
    * - 1.98
      - -40
-     - 25 to 250
-     - 300
-     - 1.85
+     - 25 to 200
+     - 250, 300
+     - 2.14
      - 16
    * - 1.98
      - 27
-     - 25 to 250
-     - 300
-     - 1.93
-     - 17
+     - 25 to 200
+     - 250, 300
+     - 2.22
+     - 16 to 17
    * - 1.98
      - 85
-     - 25 to 250
-     - 300
-     - 2.00
-     - 17 to 19
+     - 25 to 200
+     - 250, 300
+     - 2.30
+     - 17 to 18
 
-The clocks were 25, 50, 75, 100, 150, 200, 250 and 300 MHz, 72 points in all, of which 54 passed
-and 18 failed (``shmoo_failures = 18``). Every point that passed read 512 of 512 bits with READY
+The clocks were 25, 50, 75, 100, 150, 200, 250 and 300 MHz, 72 points in all, of which 49 passed
+and 23 failed (``shmoo_failures = 23``). Every point that passed read 512 of 512 bits with READY
 at 42 cycles. Every failure is the same one: READY never rose, because the search was refused.
 The logic runs on the falling edge and takes the replica's decision half a cycle after the read's
-rising edge, while the model's replica decides after SAE (2.38 ns after the edge at 1.62 V and
-27 C) plus its decision time (0.44 ns). Above about 175 MHz at 1.62 V the search therefore reads
-the previous decision, and at 1.62 V and 200 MHz it found the 1's trip at 16, where the model's
-own trip is 0 (``trip_code``), and refused the window. The data reads themselves, at 3.1 ns at
-most, would fit every clock up to 300 MHz.
+rising edge, while the model's replica decides after SAE (2.75 ns after the edge at 1.62 V and
+27 C) plus its decision time (0.44 ns). Above about 155 MHz at 1.62 V the search therefore reads
+the previous decision and refuses the window. The data reads themselves, at 3.5 ns at most, would
+fit every clock up to 250 MHz.
 
-Note that the model has no write timing. On transistors a write ends 13.1 ns after the edge at
-ss_cold and 14.6 ns at sf_cold, so above about 76 and 68 MHz there a write would not end inside
+Note that the model has no write timing. On transistors a write ends 14.6 ns after the edge at
+ss_cold and 16.4 ns at sf_cold, so above about 68 and 61 MHz there a write would not end inside
 its cycle, and the shmoo above cannot show that. The transistor macro is held at 50 MHz at
 every corner and read 512 of 512 bits at 100 MHz at tt (build/records/macro_100mhz).
 
@@ -137,9 +138,9 @@ The offset sigma from the model bench was 15.1 mV, and one tap step 18.8 mV.
    * - Refused (READY low)
      - 0
    * - Code chosen
-     - 15 in 125 draws, 16 in 855, 17 in 20
+     - 15 in 125 draws, 16 in 860, 17 in 15
    * - 1's trip
-     - 0 in 812 draws, 1 in 168, 2 in 20
+     - 0 in 857 draws, 1 in 128, 2 in 15
    * - 0's trip
      - 29 in 8 draws, 30 in 118, 31 in 874
    * - READY

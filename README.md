@@ -43,34 +43,36 @@ The data column (16 cells, precharge, write driver and amplifier) is drawn, and 
 holds it simulates its extracted netlist (capacitance only): macro, startup, write, hold, read,
 margin and standby, marked *extracted* below. The rest of the macro (control, decoders, write
 assist, ladder, selector, feedback supply) is schematic with junction areas and estimated wire
-loads, as are the keeper bench's cells and the strobe bench's amplifiers. The calibration logic
-runs as RTL in Icarus inside the transistor benches, and its standby leakage is taken from its
+loads, as are the keeper bench's cells and the strobe bench's amplifiers. The kit's standard
+cells in them, and the kit cells that load the benches' outputs, are simulated from the kit's
+layouts as extracted (junctions and wiring, capacitance only) in every bench and in the model's
+block decks. The calibration logic
+runs as RTL in Icarus inside the transistor benches, so active power is the macro's supply current
+alone and the logic's own switching is not included, and its standby leakage is taken from its
 routed netlist. The sign-off's table calls every row of `signoff/arbor_hold.toml` "schematic",
 because those parts are. Corners: tt; ss_cold ss 1.62 V -40 C; ff_hot ff 1.98 V 85 C; sf_cold sf
 1.62 V -40 C; fs_hot fs 1.98 V 85 C; sf is the kit's section with fast NMOS and slow PMOS. Rows
 with mismatch take 16 fixed seeds, and the keeper row 48 cells at each of two seeds. A negative
 drop is a 1 that ends above VDD. Where calibration is bypassed, the REF pins carry code 19.
 
-The figures come from one run of `.ci/run` on a clean clone of commit 3a71a9d, with an empty HOME.
+The figures come from one run of `.ci/run` on a clean clone of commit 0b62503, with an empty HOME.
 It ended SIGNOFF PASS for arbor_hold, with `signoff/pending` empty and both planted faults of the
-configuration caught, and SIGNOFF PASS for the column, and tcltest passed 232 of 232 (tests of the
-model bench's measurement files on known waveforms, added after that run, make 256, all of which
-pass in `make test`; that commit has had no clean-clone run). Every figure
-of the transistor benches equals that of the earlier clean-clone run of 66eeeb0, made before the
-model and its benches.
+configuration caught, and SIGNOFF PASS for the column, and tcltest passed 258 of 258. The
+model_agreement figures at the corners other than tt come from `make -j5 model-params` on
+ddc46c3, which has the same circuits.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
 | function_typical, function_corners (bits) | 512 | 512 | 512 | 512 | 512 | 512 | extracted | met |
-| read_access (ns) | 8 | 2.50 | 4.03 | 1.89 | 3.65 | 2.21 | extracted | met |
-| write_zero (mV) | 100 | 0.30 | -1.6 | 0.26 | 17.9 | 0.77 | extracted | met |
-| write_one (mV, drop) | 150 | -85 | 0.05 | -88 | 69 | -80 | extracted | met |
+| read_access (ns) | 8 | 2.87 | 4.74 | 2.15 | 4.25 | 2.52 | extracted | met |
+| write_zero (mV) | 100 | 0.49 | -12.4 | 0.30 | 36.6 | 0.91 | extracted | met |
+| write_one (mV, drop) | 150 | -84 | 45 | -87 | 8.5 | -81 | extracted | met |
 | hold_zero (mV, worst of 16) | 150 | 0.00 | 0.00 | 0.20 | 0.00 | 0.27 | extracted | met |
 | hold_one (mV, drop, worst of 16) | 200 | -11 | -73 | 0.59 | -70 | 0.12 | extracted | met |
-| read_margin (mV, worst of 16) | 100 | | 211 | | | | extracted | met |
-| read_margin_precal (mV, reported) | | | 256 at code 8 | | | | extracted | reported |
+| read_margin (mV, worst of 16) | 100 | | 217 | | | | extracted | met |
+| read_margin_precal (mV, reported) | | | 257 at code 8 | | | | extracted | reported |
 | ready (cycles from RST_N rising) | 64 | 42 | 42 | 42 | 42 | 42 | extracted, logic as RTL | met |
-| active_power (uW) | 500 | 397 | | | | | extracted | met |
+| active_power (uW) | 500 | 438 | | | | | extracted | met |
 | standby_current (uA, macro plus logic) | 2 | | | 1.966 | | | extracted, logic from Liberty | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | | | RTL in Icarus | met |
 | flow_routing (violations) | 0 | 0 | | | | | routed logic | met |
@@ -78,7 +80,7 @@ model and its benches.
 | function_100mhz (bits, stretch) | 512 | 512 | | | | | extracted | met |
 | hold_zero_1ms, hold_one_1ms (mV, stretch) | 150, 200 | | | 0.13, 0.35 | | | extracted | met |
 | column_rw (bits, `signoff/column.toml`) | 32 | 32 | 32 | 32 | 32 | 32 | extracted | met |
-| model_agreement (%, read access, model against transistors) | 20 | 7.9 | 8.0 | 8.1 | 7.9 | 8.7 | model, transistor read extracted | met |
+| model_agreement (%, read access, model against transistors) | 20 | 7.8 | 8.1 | 7.8 | 8.5 | 7.7 | model, transistor read extracted | met |
 | logic_bench (failures) | 0 | 0 | | | | | model, logic as RTL | met |
 
 Own rows, added where the specification's corners do not reach the worst case or where a mode
@@ -90,36 +92,37 @@ change needs a figure of its own:
 | hold_one_sf_hot | 200 mV drop | 14.5 mV | sf, 85 C, 1.62 V and 1.98 V, 16 seeds |
 | hold_one_settled | 200 mV, drop plus its fall over another ms | 0.59 mV (ff_hot) | every corner, 16 seeds |
 | hold_one_settled_sf_hot | 200 mV | 139 mV | sf, 85 C, both supplies, 16 seeds |
-| write_zero_wake | 100 mV, a 0 written at the first edge allowed after SLEEP falls | -1.6 mV at ss_cold, 17.7 mV at sf_cold | ss_cold, sf_cold |
-| sae_edge | 0.25 ns, SAE rise at the farthest of 17 amplifiers | 0.18 ns (ss_cold), 0.17 ns at sf_cold, schematic amplifiers | every corner |
-| read_dip | half the margin at the strobe, RBL's dip during a decision | 0.14 of the margin (sf_cold) | every corner |
+| write_zero_wake | 100 mV, a 0 written at the first edge allowed after SLEEP falls | -12.3 mV at ss_cold, 36.1 mV at sf_cold | ss_cold, sf_cold |
+| sae_edge | 0.25 ns, SAE rise at the farthest of 17 amplifiers | 0.19 ns (ss_cold), 0.18 ns at sf_cold, schematic amplifiers | every corner |
+| read_dip | half the margin at the strobe, RBL's dip during a decision | 0.21 of the margin (sf_cold) | every corner |
 | read_margin_fs_cold | 100 mV | 264 | fs, -40 C, 1.62 V, 16 seeds |
 | read_decisions, read_decisions_fs_cold | 10 of 10 right after calibration | 10 of 10 at every seed | ss_cold and fs, -40 C, 1.62 V, 16 seeds |
 | startup_read_back | 32 bits, two rows written and read after READY at the calibrated code | 32 at every corner | every corner, from a supply ramp |
-| startup_vref_to_one, startup_vref_to_zero | 100 mV, VREF at the final code against the replica's bitline at the strobe | 394 mV (fs_hot) and 218 mV (sf_cold) | every corner |
+| startup_vref_to_one, startup_vref_to_zero | 100 mV, VREF at the final code against the replica's bitline at the strobe | 401 mV (fs_hot) and 235 mV (sf_cold) | every corner |
 | standby_wake_read | 128 bits read back from the first edge with READY high after each wake-up | 128 | ff_hot |
 | standby_ready_zeros, standby_ready_ones | READY low through each sleep | low in both | ff_hot |
 | control_wake | 4 reads started after a 200 us sleep, control alone | 4 at every corner | every corner |
-| array_clear | 100 ns from RST_N falling to every storage node below 0.1 V | 30.7 ns (ss_cold), 22.7 ns (sf_cold) | ss_cold, sf_cold |
+| array_clear | 100 ns from RST_N falling to every storage node below 0.1 V | 30.8 ns (ss_cold), 22.8 ns (sf_cold) | ss_cold, sf_cold |
+| model_committed_agreement | 20%, the committed tt parameter package's read against the transistors | 7.8% | tt |
 
 The write rows ran at every corner, and the write bench times the assist from copies of the cell.
-The WAL pulse lasts 8.3 and 10.1 ns against FP's rise of 3.7 and 5.6 ns at ss_cold and sf_cold,
-and a write ends 13.1 and 14.6 ns after the clock edge there, inside a 50 MHz cycle, and 5.0 ns
+The WAL pulse lasts 9.0 and 10.8 ns against FP's rise of 3.7 and 5.6 ns at ss_cold and sf_cold,
+and a write ends 14.6 and 16.4 ns after the clock edge there, inside a 50 MHz cycle, and 5.9 ns
 after it at tt, which the 100 MHz stretch row needs. The address and data latches stay shut while an access is under way.
 
 The startup figures take the replica's bitline at SAE's 50% point at the far end of its wire, as
 the margin bench does. The bitline of a 1 is still falling there, below the level that the
 amplifier sampled, so vref_to_one runs larger than the margin that the search found on that side
-(the trips put the sampled level of the 1 near code 6 at tt, against a final code of 19).
+(at tt the margin bench finds the 1's reads flipping at code 7, against a final code of 18).
 
-VREF stood up to 8.1 mV from its settled level at the read bench's strobes at fs_hot (7.8 at
-ff_hot), against a budget of 5 mV, because the amplifiers' sampling switches inject charge as SAE
-rises (clean-clone run of 835f74f). 1 ns before the strobe it was within 0.2 mV.
+VREF stood up to 7.9 mV from its settled level at the read bench's strobes at ff_hot (7.8 at
+fs_hot), against a budget of 5 mV, because the amplifiers' sampling switches inject charge as SAE
+rises.
 
 The bench runs at the corners that the locked ones leave out (fast and fs at 85 C and 1.62 V, sf
 at 85 C at both supplies, res_high_po and the MIM at the section opposite the devices) are in
-doc/crossings.rst. Every row met there too, on the schematic column, before the layout; they
-have not been rerun on the extracted column or with the calibration logic.
+doc/crossings.rst. Every row met there too, on the circuits of ddc46c3 with the column and the
+kit cells extracted. The crossing benches hold no calibration logic.
 
 ### Model and logic bench
 
@@ -136,14 +139,18 @@ over eight fixed seeds, ladder and selector, write, hold, standby), writes the p
 runs the model through the read bench's sequence in Icarus, runs the read bench's circuit, and
 prints access_error_pct. No parameter is carried over from an earlier run. `make model-params`
 writes the packages of all five corners into `model/params/`, which the logic bench reads. The
-tt figure in the table is from the clean-clone run of 3a71a9d; the other corners are from
-`make -j2 model-params` (build/model_params) on the commit that adds the model's measurement
-tests, where the tt figure came out the same (7.87%) and only tt is a locked row.
+same bench runs the model on the committed package of its corner against the same transistor
+read and prints committed_error_pct, which the own row model_committed_agreement holds at tt, so
+a package made before a change of the circuit or of its simulated views fails there. The tt
+figures in the tables are from the clean-clone run of 0b62503; the other corners are from
+`make -j5 model-params` (build/model_params) on ddc46c3, which wrote the committed packages. Only
+tt is a locked row.
 
-The model's read is 8% fast at every corner, mostly because its control deck loads SAE with a
-lumped wire. Its trips do not match the transistors as closely: the model finds the 1's trip at
-codes 0 to 7 across the corners where the margin bench finds 7 to 11, and the 0's at 31 where the
-transistors give 29 or 30, so the model's calibration lands one or two codes lower and its
+The model's read is 7.7 to 8.5% fast at the five corners, mostly because its control deck loads
+SAE with a lumped wire. Its trips do not match the transistors as closely: the model finds the
+1's trip at codes 0 to 6 across the corners where the margin bench finds 7 to 10 (nominal
+device), and the 0's at 31 where the transistors give 30, so the model's calibration lands one or
+two codes lower and its
 margin on the 1's side is wider than the macro's (doc/failures/model-one-below-ladder.rst). The
 model has no write timing, so its shmoo cannot show a write that outlasts its cycle.
 
@@ -158,7 +165,7 @@ and REF changed with READY high (code and VREF stay); a bypassed reset; pin acce
 is low (no write lands, DOUT does not follow). Two planted faults guard them: SLEEP that clears
 the logic only on a clock edge (`tests/faults/logic_sleep_on_clock.patch`, caught by the logic
 bench and not by the reset test) and a SAE wire drawn in poly (`tests/faults/sae_wire_poly.patch`,
-which slows the transistor read to 3.71 ns at tt while every block deck stays put, 37.9% against
+which slows the transistor read to 4.11 ns at tt while every block deck stays put, 35.6% against
 the model).
 
 The datasheet (`doc/datasheet.rst`) and the records made with the model (`doc/model_records.rst`:
@@ -204,7 +211,7 @@ Rules for the pins, as the benches drive them:
 
 - RST_N is low while the supply ramps and for at least 100 ns after VDD is in range. While it is
   low every WAL row is raised with WWL high, which clears every cell that the ramp left at a mid
-  level to 0 (30.7 ns at ss_cold in the clear bench). The access registers are held cleared too.
+  level to 0 (30.8 ns at ss_cold in the clear bench). The access registers are held cleared too.
 - RST_N, SLEEP, CAL_BYPASS and REF change from 2 ns after a falling edge of CLK up to the next
   rising edge, the window in which the flow times their setup, hold, recovery and removal. SLEEP
   changes only while CLK is low, and the benches release RST_N at a rising edge.
@@ -217,7 +224,7 @@ Rules for the pins, as the benches drive them:
 The standby bench powers the macro up from a supply ramp with no initial conditions, releases
 RST_N with CAL_BYPASS high, and raises SLEEP straight after READY with no write of its own, so the
 first sleep holds the zeros that the reset left. It then writes ones into every row and sleeps
-again. Each pattern is held 200 us with the clock stopped, at ff_hot (clean-clone runs of 66eeeb0 and 3a71a9d, the same figures):
+again. Each pattern is held 200 us with the clock stopped, at ff_hot (clean-clone run of 0b62503; those of 66eeeb0 and 3a71a9d, with the kit cells' netlists, gave the same figures to the digits shown):
 
 | Pattern | Macro | Cells | Periphery | FBVDD | Logic (Liberty) | Total |
 |---|---|---|---|---|---|---|
@@ -236,7 +243,7 @@ below VDD at ff_hot.
 
 READY stayed low through both sleeps, and the first read, on the first rising edge after READY
 rose, came 100 ns after SLEEP fell and read its word right. VREF was within 0.03 mV of its
-settled level at that read. FBVDD is within 10 mV of VDD at most 0.47 ns after SLEEP falls (write
+settled level at that read. FBVDD is within 10 mV of VDD at most 0.48 ns after SLEEP falls (write
 bench, sf_cold).
 
 The standby and control_wake decks take reltol=3e-4. At the default tolerance ngspice stepped
@@ -252,32 +259,35 @@ loop, so the specification's stability and start-up checks have nothing to show 
 Against the 3,092 MOSFETs of the macro before the logic, the control gained 20 gates and a latch
 for the pin gating and the replica's data (about 180 MOSFETs), the top 17 kit buffers at the
 logic's boundary (about 90), and the write assist 17 devices and a gate for the array clear. The
-whole of `.ci/run` on a clean clone of 3a71a9d took 72 minutes (4,313 s) on 8 cores with 7 runs at
-once, under the 80 minutes that CI must stay within, though over the 30 that it aims at. For its
-first 35 minutes two or three other ngspice runs (margin and model decks outside CI) shared the
-machine, so its benches ran slower than in the clean-clone run of 66eeeb0, which took 61 minutes
-(3,637 s) with nothing else on the machine and had neither the model bench nor the faults of
-this configuration. The build (netlists, layout, logic and the stock flow) took about 4 minutes.
-Run times are from each run folder's first and last file times in the run of 3a71a9d, and memory
-is the largest resident size that `ps` showed once a minute:
+whole of `.ci/run` on a clean clone of 0b62503 took 104 minutes (6,241 s) on 8 cores with 7 runs
+at once. That is over the 80 minutes that CI must stay within, though under the 120 at which a run
+is cut off. For its first 20 minutes two margin runs of the crossing record shared the machine.
+The build (netlists, layout, logic and the stock flow) and the tests took about 3 minutes, the
+sign-off of arbor_hold 99 (96 for the rows and 3 for the faults), and the column's configuration
+about 2. Run times are from each run's deck and log file times in the run of 0b62503, and
+memory is the largest resident size that `ps` showed once a minute:
 
 | Bench | Runs | Minutes a run | Core-minutes | Memory a run |
 |---|---|---|---|---|
-| macro (5 corners and 100 MHz) | 6 | 23 to 35 (sf_cold) | 170 | 3.0 GB |
-| margin | 37 | 3.2 to 5.1 | 138 | 1.6 GB |
-| startup | 5 | 12 to 17 (sf_cold) | 66 | 3.0 GB |
-| standby | 1 | 38 | 38 | 3.1 GB |
-| hold | 113 | under 0.1 | 6 | 0.2 GB |
-| control_wake | 5 | 1.3 to 1.8 | 7 | 0.5 GB |
-| strobe, read, write | 15 | 0.7 to 1.5 | 14 | 1.2 GB |
-| model (block decks, model, transistor read) | 1 | 2.1 | 2 | 1.2 GB |
-| clear, keeper, logic, flow figures | 8 | under 1.2 | 3 | 1.1 GB |
-| faults (model and logic rows again) | 2 | | 2 | 1.2 GB |
-| column configuration (DRC, LVS, column bench, faults) | | | about 2 | |
+| macro (5 corners and 100 MHz) | 6 | 32 to 46 (sf_cold) | 217 | 3.0 GB |
+| margin | 37 | 4.4 to 8.4 | 197 | 1.6 GB |
+| startup | 5 | 16 to 22 (sf_cold) | 88 | 3.0 GB |
+| standby | 1 | 53 | 53 | 3.1 GB |
+| hold | 113 | 0.1 to 0.2 | 17 | 0.2 GB |
+| control_wake | 5 | 3.0 to 3.7 | 16 | 0.5 GB |
+| strobe, read, write | 15 | 1.6 to 2.8 | 31 | 1.2 GB |
+| model (block decks, model, transistor reads) | 1 | 3.8 | 4 | 1.2 GB |
+| clear, keeper, logic, flow figures | 8 | under 2.3 | 5 | 1.1 GB |
+| faults (model and logic rows again) | 2 | | 3 | 1.2 GB |
+| column configuration (DRC, LVS, column bench, faults) | | | about 3 | |
 
-That is about 450 core-minutes on a shared machine (about 370 on a quiet one), so a machine with
-2 cores would need three hours or more, past the 120 minutes at which a CI run is cut off. The runs at once are taken from the cores and memory
-that `.ci/run` finds (3 GB a run). The 30-minute standby run starts only after the rows ahead of it and is the last to end.
+That is about 630 core-minutes, against about 450 in the clean-clone run of 3a71a9d (72
+minutes), which simulated the kit cells from the kit's netlists. The kit cells' junctions and
+wiring cost about a fifth more time a run with few runs on the machine (the read bench at tt,
+three runs side by side: 84 s against 69 s, with 1,805 time points against 1,867 and 22% more
+time spent loading the devices), and more with seven runs sharing the machine. The standby run is queued behind the startup runs, starts
+about 46 minutes into the sign-off and ends last. A machine with 2 cores would need five hours or
+more. The runs at once are taken from the cores and memory that `.ci/run` finds (3 GB a run).
 
 The margin bench gives ngspice the macro's step limit (a print step of tclk/80 and a maximum step
 of tclk/20) where it had none and stayed at its 200 ps print step. On the same seeds, the old and
@@ -370,7 +380,7 @@ The crossing runs of doc/crossings.rst, outside CI:
     make crossings
 
 The model's parameter packages at every corner, then the datasheet's runs, the model's records
-and the plots (the five standby corners take 30 minutes and 3.1 GB each, so run those with
+and the plots (the five standby corners take 55 to 70 minutes and 3.1 GB each, so run those with
 `make -j4 records-standby`; `make plots` installs Debian's gnuplot-nox if it is missing):
 
     make -j2 model-params
