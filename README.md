@@ -57,8 +57,9 @@ drop is a 1 that ends above VDD. Where calibration is bypassed, the REF pins car
 
 The figures come from one run of `.ci/run` on a clean clone of commit 0b62503, with an empty HOME.
 It ended SIGNOFF PASS for arbor_hold, with `signoff/pending` empty and both planted faults of the
-configuration caught, and SIGNOFF PASS for the column, and tcltest passed 258 of 258. The
-model_agreement figures at the corners other than tt come from `make -j5 model-params` on
+configuration caught, and SIGNOFF PASS for the column, and tcltest passed 258 of 258. A clean
+clone of 941a02a, which changes only documents, plots, a recipe of the records and a bench's
+comment, ended the same way with the same sign-off figures. The model_agreement figures at the corners other than tt come from `make -j5 model-params` on
 ddc46c3, which has the same circuits.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Netlist | Status |
@@ -259,10 +260,10 @@ loop, so the specification's stability and start-up checks have nothing to show 
 Against the 3,092 MOSFETs of the macro before the logic, the control gained 20 gates and a latch
 for the pin gating and the replica's data (about 180 MOSFETs), the top 17 kit buffers at the
 logic's boundary (about 90), and the write assist 17 devices and a gate for the array clear. The
-whole of `.ci/run` on a clean clone of 0b62503 took 104 minutes (6,241 s) on 8 cores with 7 runs
-at once. That is over the 80 minutes that CI must stay within, though under the 120 at which a run
-is cut off. For its first 20 minutes two margin runs of the crossing record shared the machine.
-The build (netlists, layout, logic and the stock flow) and the tests took about 3 minutes, the
+whole of `.ci/run` on a clean clone of 941a02a took 107 minutes (6,423 s) on 8 cores with 7 runs
+at once and nothing else on the machine, and that of 0b62503 104 minutes (6,241 s), with two
+margin runs of the crossing record sharing the machine for its first 20 minutes. That is over the
+80 minutes that CI must stay within, though under the 120 at which a run is cut off. The build (netlists, layout, logic and the stock flow) and the tests took about 3 minutes, the
 sign-off of arbor_hold 99 (96 for the rows and 3 for the faults), and the column's configuration
 about 2. Run times are from each run's deck and log file times in the run of 0b62503, and
 memory is the largest resident size that `ps` showed once a minute:
