@@ -115,8 +115,8 @@ runs as RTL in Icarus inside ngspice. Figures come from two sets of runs:
 
 - CC: the clean-clone run of ``.ci/run`` on commit 0b62503, as quoted in the README.
 - R: runs made for this datasheet, each in its own folder under ``build/records`` (named in
-  brackets), on the circuits of ddc46c3, which are those of 0b62503. They were made with ``signoff sim
-  build/records/arbor_hold.toml BENCH --corner C --out build/records/NAME``, the configuration
+  brackets), on the circuits of ddc46c3, which are those of 0b62503. They were made with ``signoff
+  sim build/records/arbor_hold.toml BENCH --corner C --out build/records/NAME``, the configuration
   being the copy that ``make records`` writes, and ``make records`` repeats them.
 
 Rows with mismatch take the worst of 16 fixed seeds in CC. The R runs of the margin and hold

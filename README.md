@@ -57,10 +57,10 @@ drop is a 1 that ends above VDD. Where calibration is bypassed, the REF pins car
 
 The figures come from one run of `.ci/run` on a clean clone of commit 0b62503, with an empty HOME.
 It ended SIGNOFF PASS for arbor_hold, with `signoff/pending` empty and both planted faults of the
-configuration caught, and SIGNOFF PASS for the column, and tcltest passed 258 of 258. A clean
-clone of 941a02a, which changes only documents, plots, a recipe of the records and a bench's
-comment, ended the same way with the same sign-off figures. The model_agreement figures at the corners other than tt come from `make -j5 model-params` on
-ddc46c3, which has the same circuits.
+configuration caught, and SIGNOFF PASS for the column, and tcltest passed 258 of 258. A clean clone
+of 941a02a, which changes only documents, plots, a recipe of the records and a bench's comment,
+ended the same way with the same sign-off figures. The model_agreement figures at the corners other
+than tt come from `make -j5 model-params` on ddc46c3, which has the same circuits.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -222,10 +222,11 @@ Rules for the pins, as the benches drive them:
 
 ### Standby
 
-The standby bench powers the macro up from a supply ramp with no initial conditions, releases
-RST_N with CAL_BYPASS high, and raises SLEEP straight after READY with no write of its own, so the
-first sleep holds the zeros that the reset left. It then writes ones into every row and sleeps
-again. Each pattern is held 200 us with the clock stopped, at ff_hot (clean-clone run of 0b62503; those of 66eeeb0 and 3a71a9d, with the kit cells' netlists, gave the same figures to the digits shown):
+The standby bench powers the macro up from a supply ramp with no initial conditions, releases RST_N
+with CAL_BYPASS high, and raises SLEEP straight after READY with no write of its own, so the first
+sleep holds the zeros that the reset left. It then writes ones into every row and sleeps again. Each
+pattern is held 200 us with the clock stopped, at ff_hot in the clean-clone run of 0b62503. The runs
+of 66eeeb0 and 3a71a9d, with the kit cells' netlists, gave the same figures to the digits shown.
 
 | Pattern | Macro | Cells | Periphery | FBVDD | Logic (Liberty) | Total |
 |---|---|---|---|---|---|---|
@@ -257,16 +258,17 @@ loop, so the specification's stability and start-up checks have nothing to show 
 
 ### Size and run times
 
-Against the 3,092 MOSFETs of the macro before the logic, the control gained 20 gates and a latch
-for the pin gating and the replica's data (about 180 MOSFETs), the top 17 kit buffers at the
-logic's boundary (about 90), and the write assist 17 devices and a gate for the array clear. The
-whole of `.ci/run` on a clean clone of 941a02a took 107 minutes (6,423 s) on 8 cores with 7 runs
-at once and nothing else on the machine, and that of 0b62503 104 minutes (6,241 s), with two
-margin runs of the crossing record sharing the machine for its first 20 minutes. That is over the
-80 minutes that CI must stay within, though under the 120 at which a run is cut off. The build (netlists, layout, logic and the stock flow) and the tests took about 3 minutes, the
-sign-off of arbor_hold 99 (96 for the rows and 3 for the faults), and the column's configuration
-about 2. Run times are from each run's deck and log file times in the run of 0b62503, and
-memory is the largest resident size that `ps` showed once a minute:
+Against the 3,092 MOSFETs of the macro before the logic, the control gained 20 gates and a latch for
+the pin gating and the replica's data (about 180 MOSFETs), the top 17 kit buffers at the logic's
+boundary (about 90), and the write assist 17 devices and a gate for the array clear. The whole of
+`.ci/run` on a clean clone of 941a02a took 107 minutes (6,423 s) on 8 cores with 7 runs at once and
+nothing else on the machine, and that of 0b62503 104 minutes (6,241 s), with two margin runs of the
+crossing record sharing the machine for its first 20 minutes. That is over the 80 minutes that CI
+must stay within, though under the 120 at which a run is cut off. The build (netlists, layout, logic
+and the stock flow) and the tests took about 3 minutes, the sign-off of arbor_hold 99 (96 for the
+rows and 3 for the faults), and the column's configuration about 2. Run times are from each run's
+deck and log file times in the run of 0b62503, and memory is the largest resident size that `ps`
+showed once a minute:
 
 | Bench | Runs | Minutes a run | Core-minutes | Memory a run |
 |---|---|---|---|---|
@@ -282,13 +284,14 @@ memory is the largest resident size that `ps` showed once a minute:
 | faults (model and logic rows again) | 2 | | 3 | 1.2 GB |
 | column configuration (DRC, LVS, column bench, faults) | | | about 3 | |
 
-That is about 630 core-minutes, against about 450 in the clean-clone run of 3a71a9d (72
-minutes), which simulated the kit cells from the kit's netlists. The kit cells' junctions and
-wiring cost about a fifth more time a run with few runs on the machine (the read bench at tt,
-three runs side by side: 84 s against 69 s, with 1,805 time points against 1,867 and 22% more
-time spent loading the devices), and more with seven runs sharing the machine. The standby run is queued behind the startup runs, starts
-about 46 minutes into the sign-off and ends last. A machine with 2 cores would need five hours or
-more. The runs at once are taken from the cores and memory that `.ci/run` finds (3 GB a run).
+That is about 630 core-minutes, against about 450 in the clean-clone run of 3a71a9d (72 minutes),
+which simulated the kit cells from the kit's netlists. The kit cells' junctions and wiring cost
+about a fifth more time a run with few runs on the machine (the read bench at tt, three runs side by
+side: 84 s against 69 s, with 1,805 time points against 1,867 and 22% more time spent loading the
+devices), and more with seven runs sharing the machine. The standby run is queued behind the startup
+runs, starts about 46 minutes into the sign-off and ends last. A machine with 2 cores would need
+five hours or more. The runs at once are taken from the cores and memory that `.ci/run` finds (3 GB
+a run).
 
 The margin bench gives ngspice the macro's step limit (a print step of tclk/80 and a maximum step
 of tclk/20) where it had none and stayed at its 200 ps print step. On the same seeds, the old and
